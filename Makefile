@@ -1,0 +1,66 @@
+XSCHEM ?= xschem
+IVERILOG ?= iverilog
+PYTHON ?= python3
+BUILD := build
+CELLS := bitcell precharge col_mux write_driver sense_amp nand2 inverter wl_driver wl_underdrive buffer
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/slice.vvp
+GENERATED := spice/array.spice benches/state_macro.spice benches/state_array.spice
+CONFIGS := $(wildcard signoff/*.toml)
+RTL := rtl/sram_seq.sv
+
+.PHONY: all build netlists cosim generated pattern unit test signoff clean
+
+all: build pattern
+
+build: netlists cosim generated
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# Parallel xschem runs can exit 1 or cut a netlist short without a .xschem folder and a memory undo.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+# COSIMULATION
+cosim: $(COSIM)
+
+$(BUILD)/cosim/pattern.vvp: $(RTL) benches/sram_bench.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD)/cosim/unique.vvp: $(RTL) benches/sram_bench.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -DUNIQUE -o $@ $^
+
+$(BUILD)/cosim/slice.vvp: $(RTL) benches/sram_bench.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -DSLICE -o $@ $^
+
+# GENERATED NETLISTS
+# The outputs are committed; this rule fails if they no longer match their generator.
+generated: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py
+	git diff --exit-code -- $(GENERATED)
+
+# RUNS
+pattern: build
+	signoff sim signoff/sram.toml pattern --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: build unit signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

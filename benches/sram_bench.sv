@@ -1,0 +1,130 @@
+// Request generator and checker around sram_seq, cosimulated with the macro's transistors.
+`timescale 1ns/1ps
+
+module sram_bench (
+    input  logic [7:0]  q,
+    output logic [18:0] pins
+);
+
+    localparam real TQ = 2.5;          // clk4 period, ns
+    localparam int  RESET_EDGES = 4;
+
+`ifdef UNIQUE
+    localparam int PASSES = 1;         // address-unique data, one write and one read pass
+`else
+    localparam int PASSES = 2;         // checkerboard, then its inverse
+`endif
+
+    logic       clk4 = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       cs, we;
+    logic [4:0] addr;
+    logic [7:0] din;
+    logic       pre_n, wl_en, rd, sae, wr_en, ready, valid;
+    logic [1:0] col_sel;
+    logic [4:1] a;
+    logic [7:0] d, dout;
+
+    sram_seq seq (.clk4, .rst_n, .cs, .we, .addr, .din, .q, .pre_n, .wl_en, .rd, .sae, .wr_en,
+                  .col_sel, .a, .d, .dout, .ready, .valid);
+
+    assign pins = {pre_n, wl_en, rd, sae, wr_en, col_sel, a, d};
+
+    always #(TQ / 2) clk4 = ~clk4;
+
+    function automatic logic [7:0] pattern(input int pass, input logic [4:0] address);
+`ifdef UNIQUE
+        return {~address[2:0], address};
+`else
+        return {8{address[1] ^ address[0] ^ pass[0]}};
+`endif
+    endfunction
+
+    // STIMULUS
+    int correct = 0;
+    int reads = 0;
+    real capture_margin = 1.0e9;
+    real last_change [8];
+
+    for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : change_times
+        always @(q[bit_index]) last_change[bit_index] = $realtime;
+    end
+
+    // Called just after a falling edge, so the request is taken at the next rising edge (E0)
+    // and the call returns at the falling edge before the next access's E0.
+    task automatic access(input logic write, input logic [4:0] address, input logic [7:0] data);
+        cs = 1'b1;
+        we = write;
+        addr = address;
+        din = data;
+        @(negedge clk4);
+        cs = 1'b0;
+        repeat (3) @(negedge clk4);
+    endtask
+
+    task automatic check(input logic [7:0] expected, input real start);
+        real latest;
+        @(posedge valid);
+        reads++;
+        latest = start;
+        for (int i = 0; i < 8; i++) begin
+            if (dout[i] === expected[i]) correct++;
+            if (last_change[i] > latest) latest = last_change[i];
+        end
+        // valid rises at E3, the capture edge. A read whose outputs never moved has no margin to show.
+        if (latest > start && $realtime - latest < capture_margin)
+            capture_margin = $realtime - latest;
+    endtask
+
+`ifdef SLICE
+    // A 1 written and read back, then a 0, all in word 0; reads at E0 = 21.25 ns and 41.25 ns.
+    initial begin
+        cs = 1'b0;
+        we = 1'b0;
+        addr = '0;
+        din = '0;
+        repeat (RESET_EDGES) @(posedge clk4);
+        @(negedge clk4);
+        rst_n = 1'b1;
+        access(1'b1, 5'd0, 8'hff);
+        access(1'b0, 5'd0, '0);
+        access(1'b1, 5'd0, 8'h00);
+        access(1'b0, 5'd0, '0);
+    end
+`else
+    initial begin
+        cs = 1'b0;
+        we = 1'b0;
+        addr = '0;
+        din = '0;
+        for (int i = 0; i < 8; i++) last_change[i] = 0.0;
+        repeat (RESET_EDGES) @(posedge clk4);
+        @(negedge clk4);
+        rst_n = 1'b1;
+
+        for (int pass = 0; pass < PASSES; pass++) begin
+            for (int word = 0; word < 32; word++)
+                access(1'b1, word[4:0], pattern(pass, word[4:0]));
+            for (int word = 0; word < 32; word++) begin
+                real start;
+                // Output moves before E1 belong to the last access (q returning to idle).
+                start = $realtime + 1.5 * TQ;
+                fork
+                    access(1'b0, word[4:0], '0);
+                    check(pattern(pass, word[4:0]), start);
+                join
+            end
+        end
+
+        repeat (2) @(posedge clk4);
+`ifdef UNIQUE
+        $display("unique_errors = %0d", 8 * 32 * PASSES - correct);
+`else
+        $display("errors = %0d", 8 * 32 * PASSES - correct);
+`endif
+        $display("reads_done = %0d", reads);
+        $display("capture_margin_ns = %0.3f", capture_margin);
+    end
+`endif
+
+endmodule

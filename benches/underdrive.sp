@@ -1,0 +1,384 @@
+wordline underdrive of the row decoder over all eight codes
+.include ../spice/row_decoder.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* INPUTS
+* Each input comes from a source through 2 kOhm with 150 ps edges. The code changes
+* while rd is low, and every access selects row 9.
+va1 a1_src 0 {vdd}
+ra1 a1_src a1 2k
+va2 a2_src 0 0
+ra2 a2_src a2 2k
+va3 a3_src 0 0
+ra3 a3_src a3 2k
+va4 a4_src 0 {vdd}
+ra4 a4_src a4 2k
+ven wl_en_src 0 pulse(0 {vdd} 1n 150p 150p 3n 5n)
+ren wl_en_src wl_en 2k
+vrd rd_src 0 pulse(0 {vdd} 1n 150p 150p 3n 5n)
+rrd rd_src rd 2k
+vc0 code0_src 0 pwl(0 0 4.5n 0 4.65n {vdd} 9.5n {vdd} 9.65n 0 14.5n 0 14.65n {vdd} 19.5n {vdd} 19.65n 0 24.5n 0 24.65n {vdd} 29.5n {vdd} 29.65n 0 34.5n 0 34.65n {vdd})
+rc0 code0_src code0 2k
+vc1 code1_src 0 pwl(0 0 4.5n 0 4.65n 0 9.5n 0 9.65n {vdd} 14.5n {vdd} 14.65n {vdd} 19.5n {vdd} 19.65n 0 24.5n 0 24.65n 0 29.5n 0 29.65n {vdd} 34.5n {vdd} 34.65n {vdd})
+rc1 code1_src code1 2k
+vc2 code2_src 0 pwl(0 0 4.5n 0 4.65n 0 9.5n 0 9.65n 0 14.5n 0 14.65n 0 19.5n 0 19.65n {vdd} 24.5n {vdd} 24.65n {vdd} 29.5n {vdd} 29.65n {vdd} 34.5n {vdd} 34.65n {vdd})
+rc2 code2_src code2 2k
+
+* DECODER
+xdec a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+
+* WORDLINE LOADS
+* Sixteen cells a row with their bitlines held at VDD, and the wordline wire.
+xcell0_0 vdd vdd wl0 vdd 0 bitcell
+xcell0_1 vdd vdd wl0 vdd 0 bitcell
+xcell0_2 vdd vdd wl0 vdd 0 bitcell
+xcell0_3 vdd vdd wl0 vdd 0 bitcell
+xcell0_4 vdd vdd wl0 vdd 0 bitcell
+xcell0_5 vdd vdd wl0 vdd 0 bitcell
+xcell0_6 vdd vdd wl0 vdd 0 bitcell
+xcell0_7 vdd vdd wl0 vdd 0 bitcell
+xcell0_8 vdd vdd wl0 vdd 0 bitcell
+xcell0_9 vdd vdd wl0 vdd 0 bitcell
+xcell0_10 vdd vdd wl0 vdd 0 bitcell
+xcell0_11 vdd vdd wl0 vdd 0 bitcell
+xcell0_12 vdd vdd wl0 vdd 0 bitcell
+xcell0_13 vdd vdd wl0 vdd 0 bitcell
+xcell0_14 vdd vdd wl0 vdd 0 bitcell
+xcell0_15 vdd vdd wl0 vdd 0 bitcell
+cwl0 wl0 0 6f $ wordline wire, 32 um
+xcell1_0 vdd vdd wl1 vdd 0 bitcell
+xcell1_1 vdd vdd wl1 vdd 0 bitcell
+xcell1_2 vdd vdd wl1 vdd 0 bitcell
+xcell1_3 vdd vdd wl1 vdd 0 bitcell
+xcell1_4 vdd vdd wl1 vdd 0 bitcell
+xcell1_5 vdd vdd wl1 vdd 0 bitcell
+xcell1_6 vdd vdd wl1 vdd 0 bitcell
+xcell1_7 vdd vdd wl1 vdd 0 bitcell
+xcell1_8 vdd vdd wl1 vdd 0 bitcell
+xcell1_9 vdd vdd wl1 vdd 0 bitcell
+xcell1_10 vdd vdd wl1 vdd 0 bitcell
+xcell1_11 vdd vdd wl1 vdd 0 bitcell
+xcell1_12 vdd vdd wl1 vdd 0 bitcell
+xcell1_13 vdd vdd wl1 vdd 0 bitcell
+xcell1_14 vdd vdd wl1 vdd 0 bitcell
+xcell1_15 vdd vdd wl1 vdd 0 bitcell
+cwl1 wl1 0 6f $ wordline wire, 32 um
+xcell2_0 vdd vdd wl2 vdd 0 bitcell
+xcell2_1 vdd vdd wl2 vdd 0 bitcell
+xcell2_2 vdd vdd wl2 vdd 0 bitcell
+xcell2_3 vdd vdd wl2 vdd 0 bitcell
+xcell2_4 vdd vdd wl2 vdd 0 bitcell
+xcell2_5 vdd vdd wl2 vdd 0 bitcell
+xcell2_6 vdd vdd wl2 vdd 0 bitcell
+xcell2_7 vdd vdd wl2 vdd 0 bitcell
+xcell2_8 vdd vdd wl2 vdd 0 bitcell
+xcell2_9 vdd vdd wl2 vdd 0 bitcell
+xcell2_10 vdd vdd wl2 vdd 0 bitcell
+xcell2_11 vdd vdd wl2 vdd 0 bitcell
+xcell2_12 vdd vdd wl2 vdd 0 bitcell
+xcell2_13 vdd vdd wl2 vdd 0 bitcell
+xcell2_14 vdd vdd wl2 vdd 0 bitcell
+xcell2_15 vdd vdd wl2 vdd 0 bitcell
+cwl2 wl2 0 6f $ wordline wire, 32 um
+xcell3_0 vdd vdd wl3 vdd 0 bitcell
+xcell3_1 vdd vdd wl3 vdd 0 bitcell
+xcell3_2 vdd vdd wl3 vdd 0 bitcell
+xcell3_3 vdd vdd wl3 vdd 0 bitcell
+xcell3_4 vdd vdd wl3 vdd 0 bitcell
+xcell3_5 vdd vdd wl3 vdd 0 bitcell
+xcell3_6 vdd vdd wl3 vdd 0 bitcell
+xcell3_7 vdd vdd wl3 vdd 0 bitcell
+xcell3_8 vdd vdd wl3 vdd 0 bitcell
+xcell3_9 vdd vdd wl3 vdd 0 bitcell
+xcell3_10 vdd vdd wl3 vdd 0 bitcell
+xcell3_11 vdd vdd wl3 vdd 0 bitcell
+xcell3_12 vdd vdd wl3 vdd 0 bitcell
+xcell3_13 vdd vdd wl3 vdd 0 bitcell
+xcell3_14 vdd vdd wl3 vdd 0 bitcell
+xcell3_15 vdd vdd wl3 vdd 0 bitcell
+cwl3 wl3 0 6f $ wordline wire, 32 um
+xcell4_0 vdd vdd wl4 vdd 0 bitcell
+xcell4_1 vdd vdd wl4 vdd 0 bitcell
+xcell4_2 vdd vdd wl4 vdd 0 bitcell
+xcell4_3 vdd vdd wl4 vdd 0 bitcell
+xcell4_4 vdd vdd wl4 vdd 0 bitcell
+xcell4_5 vdd vdd wl4 vdd 0 bitcell
+xcell4_6 vdd vdd wl4 vdd 0 bitcell
+xcell4_7 vdd vdd wl4 vdd 0 bitcell
+xcell4_8 vdd vdd wl4 vdd 0 bitcell
+xcell4_9 vdd vdd wl4 vdd 0 bitcell
+xcell4_10 vdd vdd wl4 vdd 0 bitcell
+xcell4_11 vdd vdd wl4 vdd 0 bitcell
+xcell4_12 vdd vdd wl4 vdd 0 bitcell
+xcell4_13 vdd vdd wl4 vdd 0 bitcell
+xcell4_14 vdd vdd wl4 vdd 0 bitcell
+xcell4_15 vdd vdd wl4 vdd 0 bitcell
+cwl4 wl4 0 6f $ wordline wire, 32 um
+xcell5_0 vdd vdd wl5 vdd 0 bitcell
+xcell5_1 vdd vdd wl5 vdd 0 bitcell
+xcell5_2 vdd vdd wl5 vdd 0 bitcell
+xcell5_3 vdd vdd wl5 vdd 0 bitcell
+xcell5_4 vdd vdd wl5 vdd 0 bitcell
+xcell5_5 vdd vdd wl5 vdd 0 bitcell
+xcell5_6 vdd vdd wl5 vdd 0 bitcell
+xcell5_7 vdd vdd wl5 vdd 0 bitcell
+xcell5_8 vdd vdd wl5 vdd 0 bitcell
+xcell5_9 vdd vdd wl5 vdd 0 bitcell
+xcell5_10 vdd vdd wl5 vdd 0 bitcell
+xcell5_11 vdd vdd wl5 vdd 0 bitcell
+xcell5_12 vdd vdd wl5 vdd 0 bitcell
+xcell5_13 vdd vdd wl5 vdd 0 bitcell
+xcell5_14 vdd vdd wl5 vdd 0 bitcell
+xcell5_15 vdd vdd wl5 vdd 0 bitcell
+cwl5 wl5 0 6f $ wordline wire, 32 um
+xcell6_0 vdd vdd wl6 vdd 0 bitcell
+xcell6_1 vdd vdd wl6 vdd 0 bitcell
+xcell6_2 vdd vdd wl6 vdd 0 bitcell
+xcell6_3 vdd vdd wl6 vdd 0 bitcell
+xcell6_4 vdd vdd wl6 vdd 0 bitcell
+xcell6_5 vdd vdd wl6 vdd 0 bitcell
+xcell6_6 vdd vdd wl6 vdd 0 bitcell
+xcell6_7 vdd vdd wl6 vdd 0 bitcell
+xcell6_8 vdd vdd wl6 vdd 0 bitcell
+xcell6_9 vdd vdd wl6 vdd 0 bitcell
+xcell6_10 vdd vdd wl6 vdd 0 bitcell
+xcell6_11 vdd vdd wl6 vdd 0 bitcell
+xcell6_12 vdd vdd wl6 vdd 0 bitcell
+xcell6_13 vdd vdd wl6 vdd 0 bitcell
+xcell6_14 vdd vdd wl6 vdd 0 bitcell
+xcell6_15 vdd vdd wl6 vdd 0 bitcell
+cwl6 wl6 0 6f $ wordline wire, 32 um
+xcell7_0 vdd vdd wl7 vdd 0 bitcell
+xcell7_1 vdd vdd wl7 vdd 0 bitcell
+xcell7_2 vdd vdd wl7 vdd 0 bitcell
+xcell7_3 vdd vdd wl7 vdd 0 bitcell
+xcell7_4 vdd vdd wl7 vdd 0 bitcell
+xcell7_5 vdd vdd wl7 vdd 0 bitcell
+xcell7_6 vdd vdd wl7 vdd 0 bitcell
+xcell7_7 vdd vdd wl7 vdd 0 bitcell
+xcell7_8 vdd vdd wl7 vdd 0 bitcell
+xcell7_9 vdd vdd wl7 vdd 0 bitcell
+xcell7_10 vdd vdd wl7 vdd 0 bitcell
+xcell7_11 vdd vdd wl7 vdd 0 bitcell
+xcell7_12 vdd vdd wl7 vdd 0 bitcell
+xcell7_13 vdd vdd wl7 vdd 0 bitcell
+xcell7_14 vdd vdd wl7 vdd 0 bitcell
+xcell7_15 vdd vdd wl7 vdd 0 bitcell
+cwl7 wl7 0 6f $ wordline wire, 32 um
+xcell8_0 vdd vdd wl8 vdd 0 bitcell
+xcell8_1 vdd vdd wl8 vdd 0 bitcell
+xcell8_2 vdd vdd wl8 vdd 0 bitcell
+xcell8_3 vdd vdd wl8 vdd 0 bitcell
+xcell8_4 vdd vdd wl8 vdd 0 bitcell
+xcell8_5 vdd vdd wl8 vdd 0 bitcell
+xcell8_6 vdd vdd wl8 vdd 0 bitcell
+xcell8_7 vdd vdd wl8 vdd 0 bitcell
+xcell8_8 vdd vdd wl8 vdd 0 bitcell
+xcell8_9 vdd vdd wl8 vdd 0 bitcell
+xcell8_10 vdd vdd wl8 vdd 0 bitcell
+xcell8_11 vdd vdd wl8 vdd 0 bitcell
+xcell8_12 vdd vdd wl8 vdd 0 bitcell
+xcell8_13 vdd vdd wl8 vdd 0 bitcell
+xcell8_14 vdd vdd wl8 vdd 0 bitcell
+xcell8_15 vdd vdd wl8 vdd 0 bitcell
+cwl8 wl8 0 6f $ wordline wire, 32 um
+xcell9_0 vdd vdd wl9 vdd 0 bitcell
+xcell9_1 vdd vdd wl9 vdd 0 bitcell
+xcell9_2 vdd vdd wl9 vdd 0 bitcell
+xcell9_3 vdd vdd wl9 vdd 0 bitcell
+xcell9_4 vdd vdd wl9 vdd 0 bitcell
+xcell9_5 vdd vdd wl9 vdd 0 bitcell
+xcell9_6 vdd vdd wl9 vdd 0 bitcell
+xcell9_7 vdd vdd wl9 vdd 0 bitcell
+xcell9_8 vdd vdd wl9 vdd 0 bitcell
+xcell9_9 vdd vdd wl9 vdd 0 bitcell
+xcell9_10 vdd vdd wl9 vdd 0 bitcell
+xcell9_11 vdd vdd wl9 vdd 0 bitcell
+xcell9_12 vdd vdd wl9 vdd 0 bitcell
+xcell9_13 vdd vdd wl9 vdd 0 bitcell
+xcell9_14 vdd vdd wl9 vdd 0 bitcell
+xcell9_15 vdd vdd wl9 vdd 0 bitcell
+cwl9 wl9 0 6f $ wordline wire, 32 um
+xcell10_0 vdd vdd wl10 vdd 0 bitcell
+xcell10_1 vdd vdd wl10 vdd 0 bitcell
+xcell10_2 vdd vdd wl10 vdd 0 bitcell
+xcell10_3 vdd vdd wl10 vdd 0 bitcell
+xcell10_4 vdd vdd wl10 vdd 0 bitcell
+xcell10_5 vdd vdd wl10 vdd 0 bitcell
+xcell10_6 vdd vdd wl10 vdd 0 bitcell
+xcell10_7 vdd vdd wl10 vdd 0 bitcell
+xcell10_8 vdd vdd wl10 vdd 0 bitcell
+xcell10_9 vdd vdd wl10 vdd 0 bitcell
+xcell10_10 vdd vdd wl10 vdd 0 bitcell
+xcell10_11 vdd vdd wl10 vdd 0 bitcell
+xcell10_12 vdd vdd wl10 vdd 0 bitcell
+xcell10_13 vdd vdd wl10 vdd 0 bitcell
+xcell10_14 vdd vdd wl10 vdd 0 bitcell
+xcell10_15 vdd vdd wl10 vdd 0 bitcell
+cwl10 wl10 0 6f $ wordline wire, 32 um
+xcell11_0 vdd vdd wl11 vdd 0 bitcell
+xcell11_1 vdd vdd wl11 vdd 0 bitcell
+xcell11_2 vdd vdd wl11 vdd 0 bitcell
+xcell11_3 vdd vdd wl11 vdd 0 bitcell
+xcell11_4 vdd vdd wl11 vdd 0 bitcell
+xcell11_5 vdd vdd wl11 vdd 0 bitcell
+xcell11_6 vdd vdd wl11 vdd 0 bitcell
+xcell11_7 vdd vdd wl11 vdd 0 bitcell
+xcell11_8 vdd vdd wl11 vdd 0 bitcell
+xcell11_9 vdd vdd wl11 vdd 0 bitcell
+xcell11_10 vdd vdd wl11 vdd 0 bitcell
+xcell11_11 vdd vdd wl11 vdd 0 bitcell
+xcell11_12 vdd vdd wl11 vdd 0 bitcell
+xcell11_13 vdd vdd wl11 vdd 0 bitcell
+xcell11_14 vdd vdd wl11 vdd 0 bitcell
+xcell11_15 vdd vdd wl11 vdd 0 bitcell
+cwl11 wl11 0 6f $ wordline wire, 32 um
+xcell12_0 vdd vdd wl12 vdd 0 bitcell
+xcell12_1 vdd vdd wl12 vdd 0 bitcell
+xcell12_2 vdd vdd wl12 vdd 0 bitcell
+xcell12_3 vdd vdd wl12 vdd 0 bitcell
+xcell12_4 vdd vdd wl12 vdd 0 bitcell
+xcell12_5 vdd vdd wl12 vdd 0 bitcell
+xcell12_6 vdd vdd wl12 vdd 0 bitcell
+xcell12_7 vdd vdd wl12 vdd 0 bitcell
+xcell12_8 vdd vdd wl12 vdd 0 bitcell
+xcell12_9 vdd vdd wl12 vdd 0 bitcell
+xcell12_10 vdd vdd wl12 vdd 0 bitcell
+xcell12_11 vdd vdd wl12 vdd 0 bitcell
+xcell12_12 vdd vdd wl12 vdd 0 bitcell
+xcell12_13 vdd vdd wl12 vdd 0 bitcell
+xcell12_14 vdd vdd wl12 vdd 0 bitcell
+xcell12_15 vdd vdd wl12 vdd 0 bitcell
+cwl12 wl12 0 6f $ wordline wire, 32 um
+xcell13_0 vdd vdd wl13 vdd 0 bitcell
+xcell13_1 vdd vdd wl13 vdd 0 bitcell
+xcell13_2 vdd vdd wl13 vdd 0 bitcell
+xcell13_3 vdd vdd wl13 vdd 0 bitcell
+xcell13_4 vdd vdd wl13 vdd 0 bitcell
+xcell13_5 vdd vdd wl13 vdd 0 bitcell
+xcell13_6 vdd vdd wl13 vdd 0 bitcell
+xcell13_7 vdd vdd wl13 vdd 0 bitcell
+xcell13_8 vdd vdd wl13 vdd 0 bitcell
+xcell13_9 vdd vdd wl13 vdd 0 bitcell
+xcell13_10 vdd vdd wl13 vdd 0 bitcell
+xcell13_11 vdd vdd wl13 vdd 0 bitcell
+xcell13_12 vdd vdd wl13 vdd 0 bitcell
+xcell13_13 vdd vdd wl13 vdd 0 bitcell
+xcell13_14 vdd vdd wl13 vdd 0 bitcell
+xcell13_15 vdd vdd wl13 vdd 0 bitcell
+cwl13 wl13 0 6f $ wordline wire, 32 um
+xcell14_0 vdd vdd wl14 vdd 0 bitcell
+xcell14_1 vdd vdd wl14 vdd 0 bitcell
+xcell14_2 vdd vdd wl14 vdd 0 bitcell
+xcell14_3 vdd vdd wl14 vdd 0 bitcell
+xcell14_4 vdd vdd wl14 vdd 0 bitcell
+xcell14_5 vdd vdd wl14 vdd 0 bitcell
+xcell14_6 vdd vdd wl14 vdd 0 bitcell
+xcell14_7 vdd vdd wl14 vdd 0 bitcell
+xcell14_8 vdd vdd wl14 vdd 0 bitcell
+xcell14_9 vdd vdd wl14 vdd 0 bitcell
+xcell14_10 vdd vdd wl14 vdd 0 bitcell
+xcell14_11 vdd vdd wl14 vdd 0 bitcell
+xcell14_12 vdd vdd wl14 vdd 0 bitcell
+xcell14_13 vdd vdd wl14 vdd 0 bitcell
+xcell14_14 vdd vdd wl14 vdd 0 bitcell
+xcell14_15 vdd vdd wl14 vdd 0 bitcell
+cwl14 wl14 0 6f $ wordline wire, 32 um
+xcell15_0 vdd vdd wl15 vdd 0 bitcell
+xcell15_1 vdd vdd wl15 vdd 0 bitcell
+xcell15_2 vdd vdd wl15 vdd 0 bitcell
+xcell15_3 vdd vdd wl15 vdd 0 bitcell
+xcell15_4 vdd vdd wl15 vdd 0 bitcell
+xcell15_5 vdd vdd wl15 vdd 0 bitcell
+xcell15_6 vdd vdd wl15 vdd 0 bitcell
+xcell15_7 vdd vdd wl15 vdd 0 bitcell
+xcell15_8 vdd vdd wl15 vdd 0 bitcell
+xcell15_9 vdd vdd wl15 vdd 0 bitcell
+xcell15_10 vdd vdd wl15 vdd 0 bitcell
+xcell15_11 vdd vdd wl15 vdd 0 bitcell
+xcell15_12 vdd vdd wl15 vdd 0 bitcell
+xcell15_13 vdd vdd wl15 vdd 0 bitcell
+xcell15_14 vdd vdd wl15 vdd 0 bitcell
+xcell15_15 vdd vdd wl15 vdd 0 bitcell
+cwl15 wl15 0 6f $ wordline wire, 32 um
+
+.save v(wl_en) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdec.vwl) v(xdec.xud.hdr_off) v(xdec.xud.leg_n2)
+
+.control
+tran 10p 40n
+let supply = v(vdd)[0]
+
+* LEVELS
+* Each level is read 2.5 ns after wl_en rises, about 1 ns after the slowest code settles.
+meas tran level_000 find v(wl9) at=3.5n
+let wl_ratio_000 = level_000 / supply
+echo wl_ratio_000 = $&wl_ratio_000
+meas tran level_001 find v(wl9) at=8.5n
+let wl_ratio_001 = level_001 / supply
+echo wl_ratio_001 = $&wl_ratio_001
+meas tran level_010 find v(wl9) at=13.5n
+let wl_ratio_010 = level_010 / supply
+echo wl_ratio_010 = $&wl_ratio_010
+meas tran level_011 find v(wl9) at=18.5n
+let wl_ratio_011 = level_011 / supply
+echo wl_ratio_011 = $&wl_ratio_011
+meas tran level_100 find v(wl9) at=23.5n
+let wl_ratio_100 = level_100 / supply
+echo wl_ratio_100 = $&wl_ratio_100
+meas tran level_101 find v(wl9) at=28.5n
+let wl_ratio_101 = level_101 / supply
+echo wl_ratio_101 = $&wl_ratio_101
+meas tran level_110 find v(wl9) at=33.5n
+let wl_ratio_110 = level_110 / supply
+echo wl_ratio_110 = $&wl_ratio_110
+meas tran level_111 find v(wl9) at=38.5n
+let wl_ratio_111 = level_111 / supply
+echo wl_ratio_111 = $&wl_ratio_111
+
+* CODE 011 RISE AND DELAY
+let low = 0.1 * level_011
+let high = 0.9 * level_011
+let half = 0.5 * level_011
+let en_half = 0.5 * supply
+meas tran wl_rise trig v(wl9) val=$&low rise=1 td=15n targ v(wl9) val=$&high rise=1 td=15n
+meas tran wl_delay trig v(wl_en) val=$&en_half rise=1 td=15n targ v(wl9) val=$&half rise=1 td=15n
+let wl_rise_ns = wl_rise * 1e9
+let wl_delay_ns = wl_delay * 1e9
+echo wl_rise_ns = $&wl_rise_ns
+echo wl_delay_ns = $&wl_delay_ns
+
+* CODE 111 RISE
+let low = 0.1 * level_111
+let high = 0.9 * level_111
+meas tran wl_rise_111 trig v(wl9) val=$&low rise=1 td=35n targ v(wl9) val=$&high rise=1 td=35n
+let wl_rise_111_ns = wl_rise_111 * 1e9
+echo wl_rise_111_ns = $&wl_rise_111_ns
+
+* ORDER OF STEPS
+let monotonic = (wl_ratio_000 gt wl_ratio_001) * (wl_ratio_001 gt wl_ratio_010) * (wl_ratio_010 gt wl_ratio_011) * (wl_ratio_011 gt wl_ratio_100) * (wl_ratio_100 gt wl_ratio_101) * (wl_ratio_101 gt wl_ratio_110) * (wl_ratio_110 gt wl_ratio_111)
+echo monotonic = $&monotonic
+
+* HEADER AND LEGS AHEAD OF THE WORDLINE AT CODE 111
+let hdr_mark = 0.9 * supply
+let leg_mark = 0.1 * supply
+let start_mark = 0.05 * supply
+meas tran t_hdr_off when v(xdec.xud.hdr_off)=$&hdr_mark rise=1 td=35n
+meas tran t_leg_closed when v(xdec.xud.leg_n2)=$&leg_mark fall=1 td=35n
+meas tran t_wl_start when v(wl9)=$&start_mark rise=1 td=35n
+let header_lead_ns = (t_wl_start - t_hdr_off) * 1e9
+let leg_lead_ns = (t_wl_start - t_leg_closed) * 1e9
+echo header_lead_ns = $&header_lead_ns
+echo leg_lead_ns = $&leg_lead_ns
+
+* UNSELECTED ROWS
+let peak = 0
+foreach row 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15
+  let top = vecmax(v(wl$row))
+  let peak = peak * (peak ge top) + top * (peak lt top)
+end
+let unselected_ratio = peak / supply
+echo unselected_ratio = $&unselected_ratio
+.endc
+

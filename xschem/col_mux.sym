@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -100 60 -100 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -100 -60 100 {}
+L 4 60 -100 60 100 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=bl dir=inout}
+L 4 -80 -80 -60 -80 {}
+T {bl} -55 -86 0 0 0.2 0.2 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=blb dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {blb} -55 -66 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=dl dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {dl} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=dlb dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {dlb} -55 -26 0 0 0.2 0.2 {}
+B 5 77.5 -82.5 82.5 -77.5 {name=sel dir=in}
+L 4 60 -80 80 -80 {}
+T {sel} 55 -86 0 1 0.2 0.2 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=sel_n dir=in}
+L 4 60 -60 80 -60 {}
+T {sel_n} 55 -66 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=vdd dir=inout}
+L 4 60 -40 80 -40 {}
+T {vdd} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=vss dir=inout}
+L 4 60 -20 80 -20 {}
+T {vss} 55 -26 0 1 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.25 0.25 {}
+T {@name} -40 -120 0 0 0.2 0.2 {}

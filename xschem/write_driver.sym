@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -80 -60 80 {}
+L 4 60 -80 60 80 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=dl dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {dl} -55 -66 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=dlb dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {dlb} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=d dir=in}
+L 4 -80 -20 -60 -20 {}
+T {d} -55 -26 0 0 0.2 0.2 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=wr_en dir=in}
+L 4 60 -60 80 -60 {}
+T {wr_en} 55 -66 0 1 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=vdd dir=inout}
+L 4 60 -40 80 -40 {}
+T {vdd} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=vss dir=inout}
+L 4 60 -20 80 -20 {}
+T {vss} 55 -26 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -100 0 0 0.2 0.2 {}

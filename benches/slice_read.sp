@@ -1,6 +1,7 @@
 arolow-sram slice read: access time, split at sense enable and wordline level of bit 0
 
 * Word 0 (row 0, column 0) is written 1 and read at E0 = 21.25 ns, then written 0 and read at 41.25 ns.
+* A reset then comes 2.3 ns into a read of word 0 (53.55 ns) and into a write of word 2 (61.05 ns).
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.1n
 
 .include ../spice/control.spice
@@ -36,10 +37,16 @@ ra3 a3_s a3 2k
 ra4 a4_s a4 2k
 rd0 d0_s d0 2k
 
-* CODE 011
-rcode0 code0 vdd 1k
-rcode1 code1 vdd 1k
-rcode2 code2 vss 1k
+* UNDERDRIVE CODE
+* 011 by default; a row may set code to any of 0 to 7.
+.param code=3
+.param code_bit0='code - 2*floor(code/2)' code_bit1='floor(code/2) - 2*floor(code/4)' code_bit2='floor(code/4)'
+vcode0 code0_s 0 {vdd*code_bit0}
+vcode1 code1_s 0 {vdd*code_bit1}
+vcode2 code2_s 0 {vdd*code_bit2}
+rcode0 code0_s code0 1k
+rcode1 code1_s code1 1k
+rcode2 code2_s code2 1k
 
 * SLICE
 * The control and row decoder are the macro's own; the other 15 columns stay on the wordlines and
@@ -67,8 +74,8 @@ xsense7 vdd vdd sae_right q7 vdd vss sense_amp
 cq0 q0 vss 5f
 .include state_array.spice
 
-.save v(q0) v(xbit.dl) v(xbit.dlb) v(sae_left) v(wl0)
-.tran 0.05n 52n
+.save v(q0) v(xbit.dl) v(xbit.dlb) v(sae_left) v(wl0) v(wl1) v(pre_n_left) v(xrows.rd_hold)
+.tran 0.05n 68n
 
 * ACCESS AND SPLIT
 * q idles high while sae is low, so the access is timed on the read of 0, from its E0 to q falling.
@@ -83,3 +90,10 @@ cq0 q0 vss 5f
 * WORDLINE LEVEL
 .meas tran wl_level find v(wl0) when v(sae_left)='vdd/2' rise=1
 .meas tran wl_ratio param='wl_level/vdd'
+
+* RESET IN MID-ACCESS
+* The wordline level when precharge (or, in the read, the rail header) turns back on after a reset.
+.meas tran wl_at_precharge_read find v(wl0) when v(pre_n_left)='vdd/2' td=53.55n fall=1
+.meas tran wl_at_header_read find v(wl0) when v(xrows.rd_hold)='vdd/2' td=53.55n fall=1
+.meas tran wl_at_precharge_write find v(wl1) when v(pre_n_left)='vdd/2' td=61.05n fall=1
+.meas tran reset_wl_ratio param='max(max(wl_at_precharge_read, wl_at_header_read), wl_at_precharge_write)/vdd'

@@ -57,8 +57,10 @@ the plan and the specification, with nothing simulated.
      - moderate
      - Reset clears wl_en, sae and wr_en at once and returns pre_n and rd to idle at the next clk4
        edge.
-     - sram_seq implements it. The sequencer's reset bench and a mid-access reset run are not
-       built yet.
+     - slice_read resets 2.3 ns into a read and into a write, 0.2 ns before the next clk4 edge,
+       and prints reset_wl_ratio, the wordline level over VDD when precharge or the rail header
+       turns back on. With pre_n and rd returned at the first edge it read 1.0, so they now return
+       at the second edge (see doc/failures.rst). The sequencer's own reset bench is not built yet.
    * - R8
      - Separate chains for the header and the legs let them overlap and push charge into the rail.
      - moderate
@@ -69,3 +71,34 @@ the plan and the specification, with nothing simulated.
      - moderate
      - The 3% band applies to code 011 alone, and every code is measured at every corner.
      - underdrive prints all eight levels at each corner and whether the steps are monotonic.
+   * - S1
+     - A worst-of-30 full-swing SNM just above zero still leaves 4 to 5 cells of each macro below
+       zero, and each can flip when its neighbour word is written.
+     - serious
+     - The goal half_select_tail holds the mean minus 4.5 sigma of the full-swing SNM above zero at
+       every corner at 1.4 V, from the rows half_select_mean and half_select_sigma.
+     - read_snm, 30 samples, five corners, -20 and 85 C.
+   * - S2
+     - A late col_sel lets the write driver pull the old column's floating bitline, and the
+       wordline then overwrites the half-selected word. No row sees skew between sequencer
+       outputs.
+     - serious
+     - Not fixed yet. Arrival windows at sram_core must keep col_sel, address, data and rd settled
+       before wr_en and wl_en act, the flow must constrain the routed outputs to them, and the
+       pattern must run at their worst limits.
+     - Open item arrival_windows.
+   * - S3
+     - A high code at ss, -20 C and 1.4 V may leave the driver without gate drive, so the latch
+       would decide on its offset while the model still returns data.
+     - serious
+     - The split and the access time are measured at every code and corner at 1.4 V (rows
+       code_split and code_access). The model must return X for a code whose split falls under
+       six offset sigmas; the model is not built yet.
+     - slice_read at codes 0 to 7, five corners; open item model_code_validity.
+   * - S4
+     - The edge that accepts a request was undefined, so a one-period cs could be lost.
+     - moderate
+     - An idle sequencer takes cs at any rising edge at which ready is high, and the next request
+       four edges later; valid marks dout. The README states it.
+     - sram_seq has ready and valid. The bench that sends requests at all four phases is not built
+       yet (open item request_phase_test).

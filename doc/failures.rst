@@ -9,8 +9,9 @@ Sense amplifier too slow at ss_cold
 
 The planned latch (NMOS 1.5/0.5, PMOS 1.0/0.5) let q move 0.65 ns after sae for a 72 mV split at
 ss_cold, against 0.5 ns. The long PMOS recovered the winning node slowly at 1.4 V. We moved to
-NMOS 4.0/0.3 and PMOS 2.5/0.15. The PMOS are off in early regeneration, so their mismatch matters
-little, and the wider NMOS keep the offset sigma near 5 mV (sa_offset, 30 samples, every corner).
+short PMOS (L = 0.15) and NMOS of L = 0.3. The PMOS are off in early regeneration, so their
+mismatch matters little. NMOS 4.0/0.3 gave an offset sigma near 5 mV (sa_offset, 30 samples,
+every corner), and the latch was later halved for read energy (see below).
 
 Systematic offset from the output inverter
 ------------------------------------------
@@ -40,3 +41,32 @@ A pattern deck with no measure ran no analysis
 ngspice in batch mode runs nothing when a deck has neither a measure nor a print, and the pattern
 deck's only figure came from Icarus. The deck now measures the supply charge over the 128
 accesses and prints the energy per access.
+
+Read energy over the limit
+--------------------------
+
+The first cut drew 5.39 pJ a read at tt, 1.8 V and 27 C (read_energy), against 3 pJ. A run with
+a separate supply for each block put 1.50 pJ in the control buffers, 1.62 pJ in the row decoder
+and underdrive, 1.10 pJ in the array and 1.19 pJ in the bit slices (mux, data lines, sense
+amplifiers). The array matches its budget because the bitlines swing fully, as planned. The
+periphery is about four times its budget of 1 pJ.
+
+- Attempt 1 halved the buffers, the inverters and the sense amplifier latch (NMOS 1.5/0.3, PMOS
+  1.5/0.15, tail 3.0). The read took 4.36 pJ and the offset sigma rose to 9.8 mV, but the code-111
+  wordline at ss_cold slowed from 0.30 ns to 0.51 ns, because the predecode lines lost drive.
+- Attempt 2 kept the full inverter and put minimum inverters in the two delay chains of the
+  decoder. The code-111 rise got worse still (0.63 ns), so both inverter changes were undone.
+
+The design keeps the halved buffers and sense amplifier. The rest of the gap is in the bitline
+and data-line swing, which only a shorter wordline pulse or a sense timer can cut, and in the
+decoder's delay and hold chains.
+
+Reset at the first clock edge turned precharge on under a raised wordline
+-------------------------------------------------------------------------
+
+sram_seq returned pre_n and rd to idle at the first clk4 edge of a reset. slice_read resets 2.3 ns
+into a read and into a write, 0.2 ns before an edge, and found the wordline still at its full
+level (reset_wl_ratio 1.0 at tt, 1.4 V) when precharge came back on, because the decoder delays
+the fall of the wordline by about 0.7 ns. pre_n and rd now return at the second edge of a reset,
+a full period after wl_en falls, and the same bench reads 0.001 at ss_cold and 1.4 V. A reset must therefore
+last two rising clk4 edges.

@@ -65,18 +65,24 @@ module sram_seq (
     end
 
     // REQUEST AND PRECHARGE
-    // pre_n and rd return to idle only at a clock edge, one edge after a reset
-    // has lowered the wordline, so precharge never meets a raised wordline.
+    // pre_n and rd return to idle at the second clock edge of a reset, a full period after
+    // wl_en fell. At the first edge a reset just before it would turn precharge on while the
+    // decoder still holds the wordline up.
+    logic reset_seen;
+
     always_ff @(posedge clk4) begin
+        reset_seen <= !rst_n;
         if (!rst_n) begin
-            pre_n   <= 1'b0;
-            rd      <= 1'b0;
-            write   <= 1'b0;
-            col_sel <= 2'b00;
-            a       <= '0;
-            d       <= '0;
-            dout    <= '0;
-            valid   <= 1'b0;
+            if (reset_seen) begin
+                pre_n   <= 1'b0;
+                rd      <= 1'b0;
+                write   <= 1'b0;
+                col_sel <= 2'b00;
+                a       <= '0;
+                d       <= '0;
+                dout    <= '0;
+                valid   <= 1'b0;
+            end
         end else begin
             case (phase)
                 IDLE: if (cs) begin

@@ -22,36 +22,36 @@ C {devices/lab_pin.sym} 380 70 0 0 {name=l1_t lab=dlb}
 C {devices/lab_pin.sym} 380 130 0 0 {name=l1_s lab=xb}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l1_b lab=vdd}
 T {PIB 1.0/0.15: as PI} 300 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MP W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MP W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 100 0 0 {name=l2_g lab=xb}
 C {devices/lab_pin.sym} 640 70 0 0 {name=l2_t lab=vdd}
 C {devices/lab_pin.sym} 640 130 0 0 {name=l2_s lab=x}
 C {devices/lab_pin.sym} 640 100 0 0 {name=l2_b lab=vdd}
-T {P 2.5/0.15: short, the high node recovers within 0.5 ns at 1.4 V ss} 560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 100 0 0 {name=MPB W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P 1.5/0.15: short, the high node recovers within 0.5 ns at 1.4 V ss} 560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 100 0 0 {name=MPB W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 100 0 0 {name=l3_g lab=x}
 C {devices/lab_pin.sym} 900 70 0 0 {name=l3_t lab=vdd}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l3_s lab=xb}
 C {devices/lab_pin.sym} 900 100 0 0 {name=l3_b lab=vdd}
-T {PB 2.5/0.15: as P} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MN W=4.0 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {PB 1.5/0.15: as P} 820 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MN W=1.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l4_g lab=xb}
 C {devices/lab_pin.sym} 120 290 0 0 {name=l4_t lab=x}
 C {devices/lab_pin.sym} 120 350 0 0 {name=l4_s lab=tail}
 C {devices/lab_pin.sym} 120 320 0 0 {name=l4_b lab=vss}
-T {N 4.0/0.3: latch pair, offset sigma 5 mV} 40 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MNB W=4.0 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {N 1.5/0.3: latch pair, offset sigma near 12 mV against a split of hundreds of mV} 40 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 320 0 0 {name=MNB W=1.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l5_g lab=x}
 C {devices/lab_pin.sym} 380 290 0 0 {name=l5_t lab=xb}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l5_s lab=tail}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l5_b lab=vss}
-T {NB 4.0/0.3: as N} 300 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MT W=6.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NB 1.5/0.3: as N} 300 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MT W=3.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 320 0 0 {name=l6_g lab=sae}
 C {devices/lab_pin.sym} 640 290 0 0 {name=l6_t lab=tail}
 C {devices/lab_pin.sym} 640 350 0 0 {name=l6_s lab=vss}
 C {devices/lab_pin.sym} 640 320 0 0 {name=l6_b lab=vss}
-T {T 6.0/0.15: tail, q falls 0.43 ns after sae at ss_cold} 560 370 0 0 0.2 0.2 {}
+T {T 3.0/0.15: tail, sized down with the latch pair} 560 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 320 0 0 {name=MOP1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 320 0 0 {name=l7_g lab=x}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l7_t lab=vdd}

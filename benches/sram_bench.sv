@@ -77,6 +77,18 @@ module sram_bench (
     endtask
 
 `ifdef SLICE
+    // Called just after a falling edge, like access, and returns at a falling edge after the reset.
+    task automatic interrupted_access(input logic write, input logic [4:0] address, input logic [7:0] data);
+        cs = 1'b1;
+        we = write;
+        addr = address;
+        din = data;
+        @(negedge clk4) cs = 1'b0;
+        #1.05 rst_n = 1'b0;
+        repeat (2) @(negedge clk4);
+        rst_n = 1'b1;
+    endtask
+
     // A 1 written and read back, then a 0, all in word 0, with reads at E0 = 21.25 ns and 41.25 ns.
     // Then a reset in mid-read at 53.55 ns and one in mid-write at 61.05 ns.
     initial begin
@@ -94,21 +106,8 @@ module sram_bench (
 
         // Reset 2.3 ns after E0 of a read (word 0) and of a write (word 2), 0.2 ns before the
         // next edge, which is the closest a reset can come to precharge under a raised wordline.
-        cs = 1'b1;
-        we = 1'b0;
-        addr = 5'd0;
-        @(negedge clk4) cs = 1'b0;
-        #1.05 rst_n = 1'b0;
-        repeat (2) @(negedge clk4);
-        rst_n = 1'b1;
-        cs = 1'b1;
-        we = 1'b1;
-        addr = 5'd2;
-        din = 8'h00;
-        @(negedge clk4) cs = 1'b0;
-        #1.05 rst_n = 1'b0;
-        repeat (2) @(negedge clk4);
-        rst_n = 1'b1;
+        interrupted_access(1'b0, 5'd0, '0);
+        interrupted_access(1'b1, 5'd2, 8'h00);
     end
 `else
     initial begin

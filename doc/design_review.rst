@@ -34,7 +34,8 @@ the plan and the specification, with nothing simulated.
      - serious
      - read_snm drives a full row with the real driver and underdrive, prints the wordline level,
        and traces each half within 10 ns of the wordline settling.
-     - read_snm and slice_read both print wl_ratio.
+     - read_snm and slice_read both print wl_ratio, and they agree within 0.4% of VDD at every
+       corner at 1.4 V in the sign-off run of commit c7a525b.
    * - R4
      - Eleven whole-macro runs in two waves overrun the CI budget.
      - serious

@@ -39,7 +39,12 @@ Sources
 | benches/ | ngspice decks, one a bench, and the cosimulated request generator and checker (sram_bench.sv) |
 | measure/ | Measurement code that the benches call (the butterfly's largest square) |
 | signoff/ | The sign-off configuration, the locked limits it includes, and the open items |
-| tests/ | Unit tests of the measurement and checker code, with their inputs in tests/cases/ |
+| tests/ | Unit tests of the measurement and checker code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+
+Several leaf schematics, the row decoder netlist and the longer decks were first typed out by
+throwaway scripts from device tables, and have been edited as sources since. Only spice/array.spice
+and the start states benches/state_*.spice are generated, by scripts/gen_array.py, and `make`
+checks that they match it.
 
 Sequencer
 ---------
@@ -61,13 +66,54 @@ and valid rises with it.
 | ready | out | cs is taken at the next rising edge |
 | valid | out | dout holds the data of the last read |
 
-Reset lowers wl_en, sae and wr_en at once, and returns pre_n and rd to idle at the next clk4 edge,
-so precharge never turns on under a raised wordline.
+Reset lowers wl_en, sae and wr_en at once, and returns pre_n and rd to idle at the second rising
+clk4 edge of the reset, a full period later, so precharge never turns on under a raised wordline.
+rst_n must therefore stay low for at least two rising edges of clk4.
 
 Results
 -------
 
-RESULTS
+Every figure below comes from one run, `signoff run signoff/sram.toml` made by .ci/run on a clean
+clone of commit c7a525b on 2026-12-24 (verdict SIGNOFF OPEN). Each is the worst over the corners and
+mismatch samples that its row names, on the schematic: no block is drawn yet, so nothing is
+extracted. Rows marked own are the project's additions to the specification's rows.
+
+| Row | Figure | Limit | Where | Status |
+|---|---|---|---|---|
+| pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met |
+| pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met |
+| pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met |
+| read_access | 4.35 ns | at most 6 ns | ss_cold, schematic slice | met, schematic |
+| bitline_split | 1333 mV | at least 0 | five corners, schematic slice | met, schematic |
+| sa_offset_sigma (stretch) | 10.0 mV | at most 25 mV | fs_hot, 30 samples | met |
+| split over offset sigma (goal) | 133 | at least 6 | | met, schematic |
+| read_snm | 348 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met |
+| snm_gain | 63.0 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met |
+| write_margin | 305 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met |
+| read_energy | 4.74 pJ | at most 3 pJ | tt, 1.8 V, 27 C | missed, open |
+| standby_leakage (stretch) | 81.5 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met |
+| half_select (own) | 268 mV | above 0 | sf_cold, 85 C, worst of 30 | met |
+| half_select_tail (own goal) | 237 mV | above 0 | mean 304 mV less 4.5 sigma of 14.9 mV | met |
+| unique_errors (own) | 0 bit errors | 0 | tt | met |
+| code_split (own) | 453 mV | at least 72 mV | every code and corner at 1.4 V | met |
+| code_access (own) | 4.36 ns | at most 6 ns | every code and corner at 1.4 V | met |
+| reset_overlap (own) | 0.0012 VDD | at most 0.1 VDD | reset 0.2 ns before a clk4 edge | met |
+| underdrive_level_011 (own) | 0.797 to 0.819 VDD | 0.79 to 0.82 VDD | five corners | met |
+| underdrive_monotonic (own) | 1 | 1 | five corners | met |
+| wordline_rise (own) | 0.136 ns | at most 0.4 ns | code 011 | met |
+| wordline_rise_111 (own) | 0.301 ns | at most 0.4 ns | code 111, ss_cold | met |
+| model_agreement, sequencer and flow rows | | | | not built, open |
+
+Notes on the same run:
+
+- Each of the eight pattern runs took 1295 to 1522 s of CPU on one thread, all eight at once (the
+  tt run at 1.8 V was the longest), and the whole sign-off run took about 56 minutes on 8 cores.
+- read_snm traces the butterfly with an 8 ns forcing ramp, which reads a few mV above a static
+  trace (doc/failures.rst). Its wordline level at code 011 agrees with slice_read's within 0.5% of
+  VDD at every corner.
+- The row decoder leaks 12.4 uA at ff_hot, 1.95 V and 85 C (standby), far more than the array,
+  because of its wide gates. No row bounds it yet.
+- The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
 Running
 -------

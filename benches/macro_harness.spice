@@ -6,6 +6,11 @@
 .include ../spice/column.spice
 .include ../spice/bit_slice.spice
 
+* TOLERANCE
+* The default reltol of 1e-3 made a whole-macro pattern run take about 29 minutes with eight runs
+* sharing the machine. 3e-3 cut the time by a fifth and moved the access energy of an 80 ns run by 0.5%.
+.option reltol=3e-3 vntol=1e-5 abstol=1e-10
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0

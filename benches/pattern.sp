@@ -5,10 +5,6 @@ arolow-sram pattern: checkerboard and its inverse over all 32 words
 .include macro_harness.spice
 .include state_macro.spice
 
-* The default reltol of 1e-3 made a pattern run take about 29 minutes with eight runs sharing the
-* machine. 3e-3 cut the time by a fifth and moved the access energy of an 80 ns run by 0.5%.
-.option reltol=3e-3 vntol=1e-5 abstol=1e-10
-
 .save i(vdd) v(q0) v(q7)
 .tran 0.2n 1300n
 

@@ -6,10 +6,6 @@ arolow-sram read energy: address-unique data written to all 32 words and read ba
 .include macro_harness.spice
 .include state_macro.spice
 
-* The default reltol of 1e-3 made a pattern run take about 29 minutes with eight runs sharing the
-* machine. 3e-3 cut the time by a fifth and moved the access energy of an 80 ns run by 0.5%.
-.option reltol=3e-3 vntol=1e-5 abstol=1e-10
-
 .save i(vdd) v(q0)
 .tran 0.2n 660n
 .meas tran read_charge integ i(vdd) from=332.45n to=652.45n

@@ -109,7 +109,7 @@ Notes on the same run:
 - Each of the eight pattern runs took 1295 to 1522 s of CPU on one thread, all eight at once (the
   tt run at 1.8 V was the longest), and the whole sign-off run took about 56 minutes on 8 cores.
 - read_snm traces the butterfly with an 8 ns forcing ramp, which reads a few mV above a static
-  trace (doc/failures.rst). Its wordline level at code 011 agrees with slice_read's within 0.5% of
+  trace (doc/failures.rst). Its wordline level at code 011 agrees with slice_read's within 0.4% of
   VDD at every corner.
 - The row decoder leaks 12.4 uA at ff_hot, 1.95 V and 85 C (standby), far more than the array,
   because of its wide gates. No row bounds it yet.

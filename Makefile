@@ -1,19 +1,21 @@
 XSCHEM ?= xschem
+MAGIC ?= magic
+KLAYOUT ?= klayout
 IVERILOG ?= iverilog
 PYTHON ?= python3
 BUILD := build
 CELLS := bitcell precharge col_mux write_driver sense_amp nand2 inverter wl_driver wl_underdrive buffer delay_cell
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/slice.vvp $(BUILD)/cosim/skew.vvp
-GENERATED := spice/array.spice benches/state_macro.spice benches/state_array.spice benches/state_slice.spice
+GENERATED := spice/array.spice spice/array_loads.spice benches/state_macro.spice benches/state_array.spice benches/state_slice.spice benches/state_slice_checkerboard.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/sram_seq.sv
 
-.PHONY: all build netlists cosim generated pattern unit test signoff alias-copy leg-skew clean
+.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew clean
 
 all: build pattern
 
-build: netlists cosim generated
+build: netlists cosim generated layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -42,6 +44,20 @@ $(BUILD)/cosim/slice.vvp: $(RTL) benches/sram_bench.sv
 $(BUILD)/cosim/skew.vvp: $(RTL) benches/sram_bench.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -DSKEW -o $@ $^
+
+# LAYOUT
+# Magic writes every cell of the slice into build/layout, where the sign-off configurations read them.
+layout: $(BUILD)/layout/column_slice.mag
+
+$(BUILD)/layout/column_slice.mag: layout/slice.tcl
+	@mkdir -p $(dir $@)
+	rm -f $(dir $@)*.mag
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null
+	@test -s $@
+
+# Layout pictures for the datasheet, from the GDS that Magic writes beside the cells.
+plots: layout
+	$(KLAYOUT) -zz -r scripts/layout_png.py -rd gds=$(BUILD)/layout/column_slice.gds -rd out=doc
 
 # GENERATED NETLISTS
 # The outputs are committed; this rule fails if they no longer match their generator.

@@ -111,9 +111,10 @@ change that added the read pulse, the delay cells and the write launched at E1.
      - The pulse ends from a replica row that rises like the selected wordline, so it stretches
        with the wordline at every code and corner and not by a fixed t_rp.
      - slice_read at 1.4 V, -20 and 85 C, every corner (row split_hot_cold, at least 240 mV):
-       699 mV at worst (fs_hot, 85 C). A read whose pass gate is 3 sigma weak (row
-       weak_pass_split, at least 72 mV): 335 mV at ss_cold and 1271 mV at sf_cold. Code 111 at
-       ss_cold (row code_split): 329 mV. Runs of 2026-12-24 on the schematic slice.
+       699 mV at worst (fs_hot, 85 C). weak_pass, a read whose pass gate is 3 sigma weak on
+       the schematic column (row weak_pass_split, at least 72 mV): 335 mV at ss_cold and
+       1271 mV at sf_cold. Code 111 at ss_cold (row code_split): 329 mV. Runs of 2026-12-24 on
+       the schematic slice.
    * - R12
      - The bit-slice target of 0.3 pJ lies below the latches' own energy.
      - moderate

@@ -187,3 +187,63 @@ and the change was undone.
 The fix is open. A read pulse that ends at the intended split keeps the inputs near VDD, where the
 latch meets its budget. Until then the split at sae stays above six of these sigmas in every run
 so far (335 mV at ss_cold and 1271 mV at sf_cold with a 3 sigma weak pass gate).
+
+Layout: implant necks that Magic passed
+---------------------------------------
+
+Magic's full rules passed the mux leg, but KLayout's deck found nsdm.2 (minimum n-implant width)
+there. Magic had joined the n implant of the write nfets to that of the n-well tap with a thin
+strip. A narrower tap keeps the two implants apart. The bitcell tap met the same problem twice: a
+p tap butted against the vss diffusion of the bitcell above failed in the implants that Magic
+writes to GDS, and once moved it left an n-implant neck of 0.325 um against 0.38 um. The p tap
+now sits one diffusion space off the vss diffusion, and the n tap clear of the bitcell's n implant.
+
+Layout: dummies tied to the rail are devices in LVS
+---------------------------------------------------
+
+The sense amplifier's first dummies had their gates on the rail and their outer diffusions on the
+neighbouring matched device's net. LVS counted them as devices (14 nfets in the layout, 7 in the
+schematic), since only a device whose gate, source and drain share one net is dropped. Each dummy
+now has all three terminals on the net of the diffusion it ends (x, tail, dl, q, qn and their
+mirrors), so it is off and the schematic stays as it is.
+
+Layout: contact cuts across the bitcell edge
+--------------------------------------------
+
+The rows of the column are mirrored so that neighbours share the bitline and vss contacts, but
+Magic refuses a contact cut that straddles two subcells. Each row has its own cut 0.085 um inside
+its edge, next to its neighbour's, and the two rows share the diffusion, the metal1 pad and the via
+stack. That costs about 0.3 um of cell height (2.70 um).
+
+Layout: cells of the same name in the kit
+-----------------------------------------
+
+The kit's SRAM macros hold cells named write_driver and sense_amp on Magic's search path, so a
+plain `load` read the kit's cell, and the saved cell kept its shapes and a property that makes
+Magic write the kit's GDS in its place. The layout script searches only its working folder.
+
+Split over offset sigma on the extracted slice
+----------------------------------------------
+
+The drawn bitline carries 12.5 fF of wire against the 9 fF estimate, so the read pulse leaves less
+split. On the extracted slice the smallest split at sae is 511 mV (slice_read, ss_cold, -20 C,
+1.4 V), against 700 mV on the schematic. sa_offset now centres its inputs at the extracted slice's
+common mode, 655 mV below VDD at sf_cold, and reads 124 mV of sigma there (30 samples). The goal,
+the smallest split over the largest sigma, falls to 4.1 against 6 (runs of 2026-12-24 at each
+corner alone, commit after 17c1e72).
+
+At sf_cold, 1.4 V and -20 C the mux leg barely conducts with both lines near mid-rail: the write
+nfet's source sits 0.75 V up, where body effect leaves it off, and the slow read pfet cuts off as
+dl nears its threshold. In the bench dl falls only from 1.43 to 1.05 V in the 2.4 ns before sae,
+against a bitline at 0.75 V, so the figure is set by how fast each leg leaks rather than by the
+latch. The slice's own reads never bias the lines that way, because the reference line stays
+within a few tens of mV of VDD.
+
+- A pfet header that holds the latch PMOS off until sae (schematic, sa_offset at sf_cold, 30
+  samples): 124.1 mV, unchanged, so the latch PMOS pair is not the cause.
+- Read pfets of the mux leg at 1.0 um in place of 0.42 um (same run set): 118.8 mV.
+- A latch PMOS pair of 1.5/0.5 (above, at the schematic slice's common mode): 103.3 mV.
+
+None of the three reached the goal, and each was undone. The fix is the one that read energy needs:
+a read pulse that ends at the intended split, which keeps both lines near VDD where the amplifier
+reads about 10 mV.

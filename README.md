@@ -33,7 +33,8 @@ are minimum delay cells.
 ```
 
 Design notes are in doc/: the design review table (doc/design_review.rst), the design failures
-met so far (doc/failures.rst) and the runs at the crossings of the ranges (doc/crossings.rst).
+met so far (doc/failures.rst), the runs at the crossings of the ranges (doc/crossings.rst) and
+the drawn column slice (doc/layout.rst).
 
 Sources
 -------
@@ -41,17 +42,20 @@ Sources
 | Place | Contents |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics with symbols: bitcell, precharge, col_mux, write_driver, sense_amp, nand2, inverter, buffer, delay_cell, wl_driver, wl_underdrive |
-| spice/ | The levels above the leaves: column, bit_slice, control, row_decoder, array (typed by scripts/gen_array.py) and sram_core |
+| spice/ | The levels above the leaves: column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
+| layout/ | slice.tcl, the Magic script that draws the column slice and each of its cells |
 | rtl/ | sram_seq, the access sequencer |
 | benches/ | ngspice decks, one a bench, and the cosimulated request generator and checker (sram_bench.sv) |
 | measure/ | Measurement code that the benches call (the butterfly's largest square) |
-| signoff/ | The sign-off configuration, the locked limits it includes, and the open items |
+| scripts/ | The array generator, the patched-copy runner, the layout pictures (layout_png.py) and the slice's wire capacitance per net (slice_caps.py) |
+| signoff/ | The sign-off configurations (sram.toml for the macro, slice.toml for the drawn slice alone), the locked limits, and the open items |
 | tests/ | Unit tests of the measurement and checker code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 Several leaf schematics, the row decoder netlist and the longer decks were first typed out by
-throwaway scripts from device tables, and have been edited as sources since. Only spice/array.spice
-and the start states benches/state_*.spice are generated, by scripts/gen_array.py, and `make`
-checks that they match it.
+throwaway scripts from device tables, and have been edited as sources since. Only spice/array.spice,
+spice/array_loads.spice and the start states benches/state_*.spice are generated, by
+scripts/gen_array.py, and `make` checks that they match it. The layout is drawn by
+layout/slice.tcl into build/layout, and no GDS or extracted netlist is committed.
 
 Sequencer
 ---------
@@ -169,13 +173,15 @@ Notes on the same run:
 Running
 -------
 
-The project needs ngspice with XSPICE and d_cosim for Icarus, xschem, Icarus Verilog, Python 3
-with numpy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command. Only
+The project needs ngspice with XSPICE and d_cosim for Icarus, xschem, Icarus Verilog, Magic,
+Python 3 with numpy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
+command (KLayout too, for the layout pictures). Only
 a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in signoff/pending.
 
 ```
-make             # netlists, cosimulation and generated files, then the pattern bench at tt
+make             # netlists, cosimulation, generated files and the layout, then the pattern bench at tt
+make plots       # doc/slice.png and doc/sense_amp.png from the layout
 make test        # unit tests, then signoff run on every configuration in signoff/, then the open items
 make alias-copy  # copy with the predecoder's a2 wired to a1: pattern and read_energy at tt
 make leg-skew    # copies with the leg enables 100 ps early and late: underdrive at every corner

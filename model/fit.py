@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""model_fit: the timed model's parameters from block runs at one corner, and the model's access
+time against the extracted slice's at the same corner.
+
+Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD set. Every deck includes the header and the netlist of this corner.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+CODES = range(8)
+SPLITS_MV = (50, 100, 200, 400, 800)
+
+# The sequencer's bridges put a line's 50% point 1.2 ns after its clk4 edge (1.1 ns of delay and
+# half of a 0.2 ns ramp), in the model as in every bench. Each block run starts at such a bridge.
+T_LINE = 1.2
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|failed!|no such vector|could not find", re.I)
+
+
+def flat_cells(text):
+    """Nodes inside the extracted slice are named xcell0_q, not xcell0.q."""
+    return re.sub(r"(xslice\.xcell\d+)\.", r"\1_", text) if "xcell0_q" in Path(NETLIST).read_text() else text
+
+
+def ngspice(name, body):
+    deck = RUN / f"{name}.sp"
+    deck.write_text(f"model_fit {name}\n.include \"{HEADER}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True, timeout=1500)
+    (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
+    trouble = [line for line in (done.stdout + done.stderr).splitlines() if TROUBLE.search(line)]
+    if done.returncode or trouble:
+        sys.exit(f"model_fit: deck {name} failed ({done.returncode}): {trouble[:2]}")
+    values = {}
+    for line in done.stdout.splitlines():
+        if match := VALUE.match(line):
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        sys.exit(f"model_fit: deck {deck} printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# ROW AND SPLIT
+# Control buffers and row decoder from wl_en, rd and pre_n at the bridges to wordline 0, which
+# carries the extracted slice, fifteen more cells and its wire, at every code: the wordline's
+# rise to 50%, the read pulse, the level halfway through it, and the split at its end. The split
+# over the pulse is the cell's read current over the line capacitance.
+def row_runs():
+    state = [f".ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={VDD}"]
+    state += [f".ic v(xslice.xcell{row}.q)={VDD} v(xslice.xcell{row}.qb)=0" for row in range(1, 16)]
+    wordlines = " ".join(f"wl{row}" for row in range(16))
+    body = f"""
+.include "{ROOT}/spice/control.spice"
+.include "{ROOT}/spice/row_decoder.spice"
+.param code=3
+.param code_bit0='code - 2*floor(code/2)' code_bit1='floor(code/2) - 2*floor(code/4)' code_bit2='floor(code/4)'
+vdd vdd 0 {VDD}
+vss vss 0 0
+vwl_en wl_en_s 0 pwl(0 0 1n 0 1.2n {VDD} 3.5n {VDD} 3.7n 0)
+vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD} 3.5n {VDD} 3.7n 0)
+vpre pre_s 0 pwl(0 0 1n 0 1.2n {VDD})
+vcol_sel0 col_sel0_s 0 pwl(0 0 1n 0 1.2n {VDD})
+rwl_en wl_en_s wl_en 2k
+rrd rd_s rd 2k
+rpre pre_s pre_n 2k
+rcol_sel0 col_sel0_s col_sel0 2k
+rsae sae vss 2k
+rwr_en wr_en vss 2k
+rcol_sel1 col_sel1 vss 2k
+ra1 a1 vss 2k
+ra2 a2 vss 2k
+ra3 a3 vss 2k
+ra4 a4 vss 2k
+rd0 d0 vss 2k
+vcode0 code0_s 0 {{{VDD}*code_bit0}}
+vcode1 code1_s 0 {{{VDD}*code_bit1}}
+vcode2 code2_s 0 {{{VDD}*code_bit2}}
+rcode0 code0_s code0 1k
+rcode1 code1_s code1 1k
+rcode2 code2_s code2 1k
+xcontrol pre_n wl_en rd sae wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
++ sel0 sel0_n sel1 sel1_n vdd vss control
+xrows a1 a2 a3 a4 wl_en_b rd_b code0 code1 code2 {wordlines} vdd vss row_decoder
+xslice bl0 blb0 {wordlines} pre_n_left sel0 sel0_n dl0 dlb0 wr_en_b d0 sae_left q0 vdd vss column_slice
+{"".join(f"xcell{column} vdd vdd wl0 vdd vss bitcell{chr(10)}" for column in range(1, 16))}
+{"".join(f"cwl{row} wl{row} vss 13f{chr(10)}" for row in range(16))}
+{flat_cells(chr(10).join(state))}
+.option klu
+.control
+{"".join(f'''alterparam code={code}
+reset
+tran 5p 6n
+meas tran rise{code} when v(wl0)={0.4 * VDD} rise=1
+meas tran fall{code} when v(wl0)={0.4 * VDD} fall=1
+let middle{code} = 0.5 * (rise{code} + fall{code})
+meas tran level{code} find v(wl0) at=$&middle{code}
+let half{code} = 0.5 * level{code}
+meas tran row{code} trig v(wl_en_s) val={VDD / 2} rise=1 targ v(wl0) val=$&half{code} rise=1
+meas tran pulse{code} trig v(wl0) val=$&half{code} rise=1 targ v(wl0) val=$&half{code} fall=1
+meas tran down{code} when v(wl0)=$&half{code} fall=1
+meas tran dl{code} find v(dl0) at=$&down{code}
+meas tran dlb{code} find v(dlb0) at=$&down{code}
+destroy all
+''' for code in CODES)}
+quit
+.endc
+"""
+    values = ngspice("row", body)
+    levels = need(values, [f"level{code}" for code in CODES], "row")
+    rows = [1e9 * value for value in need(values, [f"row{code}" for code in CODES], "row")]
+    pulses = [1e9 * value for value in need(values, [f"pulse{code}" for code in CODES], "row")]
+    splits = [dlb - dl for dl, dlb in zip(need(values, [f"dl{code}" for code in CODES], "row"),
+                                          need(values, [f"dlb{code}" for code in CODES], "row"))]
+    rates = [1e3 * split / pulse for split, pulse in zip(splits, pulses)]
+    return levels, rows, pulses, rates
+
+
+# SENSE
+# The sae buffer with its wire and the eight amplifiers it drives; the one under test sees dl
+# below dlb by each split and resolves q low.
+def sense_runs():
+    body = f"""
+.param split=0.1
+vdd vdd 0 {VDD}
+vss vss 0 0
+vsae sae_s 0 pwl(0 0 2n 0 2.2n {VDD})
+rsae sae_s sae 2k
+xbuffer sae sae_left vdd vss buffer
+csae sae_left vss 8f
+{''.join(f'xload{k} vdd vdd sae_left q{k} vdd vss sense_amp{chr(10)}' for k in range(1, 8))}
+vdl dl_s 0 pwl(0 {VDD} 1n {VDD} 1.2n {{{VDD}-split}})
+rdl dl_s dl 1k
+rdlb dlb vdd 1k
+cdl dl vss 5f
+cdlb dlb vss 5f
+xsense dl dlb sae_left q vdd vss sense_amp
+cq q vss 5f
+.control
+{''.join(f'''alterparam split={split / 1000}
+reset
+tran 2p 5n
+meas tran sae{index} trig v(sae_s) val={VDD / 2} rise=1 targ v(sae_left) val={VDD / 2} rise=1
+meas tran resolve{index} trig v(sae_left) val={VDD / 2} rise=1 targ v(q) val={VDD / 2} fall=1
+destroy all
+''' for index, split in enumerate(SPLITS_MV))}
+quit
+.endc
+"""
+    values = ngspice("sense", body)
+    saes = [1e9 * value for value in need(values, [f"sae{index}" for index in range(len(SPLITS_MV))], "sense")]
+    resolves = [1e9 * value for value in need(values, [f"resolve{index}" for index in range(len(SPLITS_MV))], "sense")]
+    # Least squares of resolve = t_latch + tau_latch * ln(vdd / split).
+    logs = [math.log(1000 * VDD / split) for split in SPLITS_MV]
+    mean_log, mean_resolve = sum(logs) / len(logs), sum(resolves) / len(resolves)
+    tau = sum((x - mean_log) * (y - mean_resolve) for x, y in zip(logs, resolves)) / sum((x - mean_log) ** 2 for x in logs)
+    return sum(saes) / len(saes), mean_resolve - tau * mean_log, tau
+
+
+# SLICE
+# The reference: code_sweep's read of 0 on the extracted slice, inlined here so that it runs on
+# this corner's netlist. Its own copy of column_slice is left out, so the extracted one is used.
+def inline(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if not match:
+            lines.append(line)
+        elif (target := (path.parent / match[1]).resolve()) != (ROOT / "spice/column_slice.spice").resolve():
+            lines += inline(target)
+    return lines
+
+
+def slice_run(code):
+    (RUN / "slice.vvp").unlink(missing_ok=True)
+    (RUN / "slice.vvp").symlink_to(ROOT / "build/cosim/slice.vvp")
+    text = "\n".join(inline(ROOT / "benches/code_sweep.sp")[1:])
+    text = text.replace('"$ROOT/build/cosim/slice.vvp"', '"./slice.vvp"')
+    text = re.sub(r"(?m)^\.param code=3$", f".param code={code}", text)
+    values = ngspice("slice", f".param vdd={VDD}\n" + flat_cells(text))
+    return need(values, ["access_ns"], "slice")[0]
+
+
+# MODEL
+def model_run(parameters, code):
+    (RUN / "params.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
+    sources = [ROOT / "model/fit_tb.sv", ROOT / "model/sram_model.sv", ROOT / "rtl/sram_seq.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(RUN / "fit.vvp"), *map(str, sources)], capture_output=True, text=True)
+    if build.returncode:
+        sys.exit(f"model_fit: iverilog failed: {build.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(RUN / "fit.vvp"), f"+params={RUN / 'params.txt'}", f"+code={code}"],
+                          capture_output=True, text=True, timeout=120)
+    (RUN / "model.log").write_text(done.stdout + done.stderr)
+    values = {match[1]: float(match[2]) for line in done.stdout.splitlines() if (match := VALUE.match(line))}
+    if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
+        sys.exit(f"model_fit: the model run failed: {done.stdout.strip()[-200:]}")
+    access, errors = need(values, ["access_ns", "read_errors"], "model")
+    if errors:
+        sys.exit("model_fit: the model read back the wrong data")
+    return access
+
+
+if __name__ == "__main__":
+    code = 3
+    levels, rows, pulses, rates = row_runs()
+    t_sae, t_latch, tau_latch = sense_runs()
+    parameters = {"vdd": VDD, "t_line": T_LINE, "t_sae": t_sae, "t_latch": t_latch, "tau_latch": tau_latch}
+    parameters |= {f"row{k}": rows[k] for k in CODES} | {f"pulse{k}": pulses[k] for k in CODES} | {f"rate{k}": rates[k] for k in CODES}
+    model = model_run(parameters, code)
+    extracted = slice_run(code)
+    for name, value in parameters.items():
+        print(f"{name} = {value:.5g}")
+    for k in CODES:
+        print(f"wl_ratio{k} = {levels[k] / VDD:.4f}")
+        print(f"split{k}_mv = {rates[k] * pulses[k]:.1f}")
+    print(f"model_access_ns = {model:.4f}")
+    print(f"slice_access_ns = {extracted:.4f}")
+    print(f"error_pct = {100 * abs(model - extracted) / extracted:.3f}")

@@ -96,13 +96,21 @@ module sram_model (
                   .col_sel, .a, .d, .dout, .ready, .valid);
 
     // ARRAY
-    // A word is its row a and its column phase, col_sel[1] for odd addresses.
+    // A word is its row a and its column, col_sel[1] for odd addresses. A write needs the wordline
+    // and the write driver on together, and with both columns selected it writes both.
     logic [7:0] memory [32];
     logic [4:0] word;
+    real        raised_at = -1.0, precharged_at = 0.0;
 
     assign word = {a, col_sel[1]};
 
-    always @(posedge wr_en) memory[word] <= d;
+    always @(wl_en or wr_en) if (wl_en && wr_en) begin
+        if (col_sel[0]) memory[{a, 1'b0}] <= d;
+        if (col_sel[1]) memory[{a, 1'b1}] <= d;
+    end
+
+    always @(posedge wl_en) raised_at = $realtime;
+    always @(negedge pre_n) precharged_at = $realtime;
 
     // READ PATH
     // The wordline is up from t_line + row after E0 for the pulse, and the lines split at the cell
@@ -117,7 +125,10 @@ module sram_model (
     initial q = '1;
 
     always @(posedge sae) begin
-        if (!timed) begin
+        // No split without a wordline raised since precharge, or with both or no columns selected.
+        if (raised_at <= precharged_at || !pre_n || col_sel[0] == col_sel[1]) begin
+            q <= 'x;
+        end else if (!timed) begin
             q <= memory[word];
         end else begin
             wordline_up = t_e0 + t_line + row[code];

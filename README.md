@@ -34,7 +34,7 @@ are minimum delay cells.
 
 Design notes are in doc/: the design review table (doc/design_review.rst), the design failures
 met so far (doc/failures.rst), the runs at the crossings of the ranges (doc/crossings.rst) and
-the drawn column slice (doc/layout.rst).
+the drawn column slice (doc/layout.rst) and the timed model (doc/model.rst).
 
 Sources
 -------
@@ -45,6 +45,8 @@ Sources
 | spice/ | The levels above the leaves: column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
 | layout/ | slice.tcl, the Magic script that draws the column slice and each of its cells |
 | rtl/ | sram_seq, the access sequencer |
+| model/ | sram_model, the timed SystemVerilog model of the macro, and model_fit (fit.py with its testbench), which sets its parameters from block runs |
+| flow/ | The sequencer through the kit's OpenROAD flow at its slow and fast corners (run.sh, config.mk, the SDC and two hook scripts) |
 | benches/ | ngspice decks, one a bench, and the cosimulated request generator and checker (sram_bench.sv) |
 | measure/ | Measurement code that the benches call (the butterfly's largest square) |
 | scripts/ | The array generator, the patched-copy runner, the layout pictures (layout_png.py) and the slice's wire capacitance per net (slice_caps.py) |
@@ -102,6 +104,13 @@ in another row, and then repeats the pair with each of those lines late by the w
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,
 which see each edge up to one time step late, so the delay it applies differs from
 read_window_ns by a few ps.
+
+benches/seq_bench.sv checks sram_seq around the untimed model against the edge table at every edge,
+with requests first seen at every clk4 edge after an access's E0, back-to-back reads and writes,
+idle gaps and resets in mid-access, and benches/seq_reset.sv fails on any unknown output after
+reset. flow/run.sh routes the sequencer and holds its outputs to the arrival windows with data
+checks: a, col_sel, pre_n and rd against wl_en for a read, and a, col_sel and d against wl_en and
+wr_en for a write.
 
 Reset lowers wl_en, sae and wr_en at once, and returns pre_n and rd to idle at the second rising
 clk4 edge of the reset, a full period later, so precharge never turns on under a raised wordline.

@@ -102,7 +102,8 @@ change that added the read pulse, the delay cells and the write launched at E1.
      - write_skew reads word 0 after opposite data in another row, on time and with each of a,
        col_sel, pre_n and rd late by the window (rows late_read_errors, late_read_split,
        late_read_split_high). At ff_hot and 1.95 V the window is 0.154 ns at -20 C and 0.149 ns at
-       85 C, no bit is wrong, and the late splits lie within 0.2% of the on-time split. Taken from
+       85 C, no bit is wrong, and the late splits lie within 0.6% of the on-time split on the
+       extracted slice (run of commit 00278c4). Taken from
        wl_en to en_row alone, the window left a late address 0.59 of the split. The flow's
        constraint is open item arrival_windows.
    * - R11
@@ -110,11 +111,11 @@ change that added the read pulse, the delay cells and the write launched at E1.
      - moderate
      - The pulse ends from a replica row that rises like the selected wordline, so it stretches
        with the wordline at every code and corner and not by a fixed t_rp.
-     - slice_read at 1.4 V, -20 and 85 C, every corner (row split_hot_cold, at least 240 mV):
-       699 mV at worst (fs_hot, 85 C). weak_pass, a read whose pass gate is 3 sigma weak on
-       the schematic column (row weak_pass_split, at least 72 mV): 335 mV at ss_cold and
-       1271 mV at sf_cold. Code 111 at ss_cold (row code_split): 329 mV. Runs of 2026-12-24 on
-       the schematic slice.
+     - slice_read at 1.4 V, -20 and 85 C, every corner, on the extracted slice (row
+       split_hot_cold, at least 240 mV): 511 mV at worst (ss_cold, -20 C). weak_pass, a read
+       whose pass gate is 3 sigma weak on the schematic column (row weak_pass_split, at least
+       72 mV): 336 mV at ss_cold and 1277 mV at sf_cold. Code 111 at ss_cold on the extracted
+       slice (row code_split): 281 mV. Sign-off run of commit 00278c4.
    * - R12
      - The bit-slice target of 0.3 pJ lies below the latches' own energy.
      - moderate

@@ -229,8 +229,8 @@ The drawn bitline carries 12.5 fF of wire against the 9 fF estimate, so the read
 split. On the extracted slice the smallest split at sae is 511 mV (slice_read, ss_cold, -20 C,
 1.4 V), against 700 mV on the schematic. sa_offset now centres its inputs at the extracted slice's
 common mode, 655 mV below VDD at sf_cold, and reads 124 mV of sigma there (30 samples). The goal,
-the smallest split over the largest sigma, falls to 4.1 against 6 (runs of 2026-12-24 at each
-corner alone, commit after 17c1e72).
+the smallest split over the largest sigma, falls to 4.12 against 6 (sign-off run of commit
+00278c4).
 
 At sf_cold, 1.4 V and -20 C the mux leg barely conducts with both lines near mid-rail: the write
 nfet's source sits 0.75 V up, where body effect leaves it off, and the slow read pfet cuts off as
@@ -247,3 +247,7 @@ within a few tens of mV of VDD.
 None of the three reached the goal, and each was undone. The fix is the one that read energy needs:
 a read pulse that ends at the intended split, which keeps both lines near VDD where the amplifier
 reads about 10 mV.
+
+On the extracted slice the common mode at sae is 625, 203, 639, 655 and 241 mV below VDD at tt,
+ss_cold, ff_hot, sf_cold and fs_hot (slice_read), and sa_offset centred there reads 10.7, 10.6,
+17.1, 124.2 and 9.6 mV of sigma (sign-off run of commit 00278c4).

@@ -112,8 +112,41 @@ extract signoff/slice.toml column_slice`, summed per net by scripts/slice_caps.p
 
 The bitline estimate was 28% low. It took 45 um of metal2 over the cells alone, while the drawn
 bitline runs 53 um over the column, its taps and its precharge, and couples to the wordline
-strips and rails that it crosses. The data-line estimate covered the run across two columns, so the 0.8 fF stub to
-column 1's leg is added in the benches (benches/slice_column0.spice).
+strips and rails that it crosses. The data-line estimate covered the run across two columns, so
+the 0.8 fF stub to column 1's leg is added in the benches (benches/slice_column0.spice).
+
+The heavier bitline moved the read figures as below, each the worst over the corners, from the
+sign-off runs of commit 237d15c (schematic column with the estimates) and commit 00278c4
+(extracted slice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - read_access
+     - 4.33 ns
+     - 4.68 ns (ss_cold, -20 C)
+   * - bitline_split
+     - 700 mV (fs_hot)
+     - 511 mV (ss_cold)
+   * - split over offset sigma
+     - 7.05
+     - 4.12
+   * - code_split, code 111
+     - 330 mV
+     - 281 mV (ss_cold)
+   * - code_access
+     - 4.34 ns
+     - 4.69 ns (ss_cold)
+   * - late read splits over on time
+     - 0.999 to 1.002
+     - 0.997 to 1.006
+
+The split over offset sigma fell below its goal of 6, and stays open (Design failures, Split over
+offset sigma on the extracted slice). The schematic column keeps its 9 fF estimate, so the whole
+macro benches (pattern, read_energy) still see the lighter bitline.
 
 Limits of the drawing
 ---------------------

@@ -95,8 +95,8 @@ A read cannot wait an edge within its access time, so a, col_sel, pre_n and rd m
 the delayed wl_en reaches the row gates. The read window is the time from wl_en at the macro pin
 to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the pin to its
 predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At ff_hot and
-1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew, 2026-12-24), and the flow must
-hold a, col_sel, pre_n and rd within it of wl_en.
+1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew on the extracted slice, run of commit
+00278c4), and the flow must hold a, col_sel, pre_n and rd within it of wl_en.
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,
@@ -111,40 +111,43 @@ Results
 -------
 
 Every figure below comes from one run, `signoff run signoff/sram.toml` made by .ci/run on a clean
-clone of commit 237d15c on 2026-12-24 (verdict SIGNOFF OPEN). Each is the worst over the corners and
-mismatch samples that its row names, on the schematic: no block is drawn yet, so nothing is
-extracted. Rows marked own are the project's additions to the specification's rows.
+clone of commit 00278c4 on 2026-12-24 (verdict SIGNOFF OPEN; signoff/slice.toml SIGNOFF PASS). Each
+is the worst over the corners and mismatch samples that its row names. The column slice is drawn
+(doc/layout.rst): figures marked extracted come from benches that simulate its extracted netlist
+with the schematic control, decoder and the other columns as loads, and the rest from schematics
+with estimated wire loads. Rows marked own are the project's additions to the specification's rows.
 
 | Row | Figure | Limit | Where | Status |
 |---|---|---|---|---|
-| pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met |
-| pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met |
-| pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met |
-| read_access | 4.33 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, schematic |
-| bitline_split | 700 mV | at least 0 | fs_hot, schematic slice | met, schematic |
-| sa_offset_sigma (stretch) | 99.3 mV | at most 25 mV | sf_cold, 30 samples, inputs at the slice's common mode | missed, open |
-| split over offset sigma (goal) | 7.05 | at least 6 | worst split over worst sigma | met, schematic |
-| read_snm | 333 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met |
-| snm_gain | 36.3 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met |
-| write_margin | 305 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met |
+| pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met, schematic |
+| pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic |
+| pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic |
+| read_access | 4.68 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted |
+| bitline_split | 511 mV | at least 0 | ss_cold | met, extracted |
+| sa_offset_sigma (stretch) | 124.2 mV | at most 25 mV | sf_cold, 30 samples, inputs at the extracted slice's common mode | missed, open |
+| split over offset sigma (goal) | 4.12 | at least 6 | worst split over worst sigma | missed, open |
+| read_snm | 333 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic |
+| snm_gain | 36.3 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic |
+| write_margin | 305 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic |
 | read_energy | 4.15 pJ | at most 3 pJ | tt, 1.8 V, 27 C | missed, open |
-| standby_leakage (stretch) | 81.5 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met |
-| half_select (own) | 273 mV | above 0 | sf_cold, 85 C, worst of 30 | met |
-| half_select_tail (own goal) | 242 mV | above 0 | mean less 4.5 sigma | met |
-| unique_errors (own) | 0 bit errors | 0 | tt | met |
-| code_split (own) | 330 mV | at least 72 mV | code 111, ss_cold, 1.4 V | met |
-| code_access (own) | 4.34 ns | at most 6 ns | code 110, ss_cold, 1.4 V | met |
-| split_hot_cold (own) | 700 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met |
-| weak_pass_split (own) | 336 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met |
-| reset_overlap (own) | 0.0070 VDD | at most 0.1 VDD | ff_hot | met |
+| standby_leakage (stretch) | 81.5 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met, schematic |
+| half_select (own) | 273 mV | above 0 | sf_cold, 85 C, worst of 30 | met, schematic |
+| half_select_tail (own goal) | 242 mV | above 0 | mean less 4.5 sigma | met, schematic |
+| unique_errors (own) | 0 bit errors | 0 | tt | met, schematic |
+| code_split (own) | 281 mV | at least 72 mV | code 111, ss_cold, 1.4 V | met, extracted |
+| code_access (own) | 4.69 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted |
+| split_hot_cold (own) | 511 mV | at least 240 mV | ss_cold, -20 C, 1.4 V | met, extracted |
+| weak_pass_split (own) | 336 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
+| reset_overlap (own) | 0.0066 VDD | at most 0.1 VDD | ff_hot | met, extracted |
 | underdrive_level_011 (own) | 0.783 to 0.825 VDD | 0.79 to 0.82 VDD | ff_hot low, cold corners high | missed, open |
-| underdrive_monotonic (own) | 1 | 1 | five corners | met |
-| wordline_rise (own) | 0.148 ns | at most 0.4 ns | code 011, sf_cold | met |
-| wordline_rise_111 (own) | 0.322 ns | at most 0.4 ns | code 111, sf_cold | met |
-| write_skew (own) | 0 bit errors | 0 | five corners | met |
-| late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met |
-| late_read_split and late_read_split_high (own) | 0.999 to 1.002 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met |
-| write_margin_fast_cold (own) | 784 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met |
+| underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic |
+| wordline_rise (own) | 0.148 ns | at most 0.4 ns | code 011, sf_cold | met, schematic |
+| wordline_rise_111 (own) | 0.322 ns | at most 0.4 ns | code 111, sf_cold | met, schematic |
+| write_skew (own) | 0 bit errors | 0 | five corners | met, extracted |
+| late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted |
+| late_read_split and late_read_split_high (own) | 0.997 to 1.006 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
+| write_margin_fast_cold (own) | 784 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic |
+| slice_split (slice.toml, own) | 252 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
 | model_agreement, sequencer and flow rows | | | | not built, open |
 
 Read energy by block, from each block's own supply, at tt, 1.8 V and 27 C (read_energy, same run):
@@ -160,11 +163,17 @@ Read energy by block, from each block's own supply, at tt, 1.8 V and 27 C (read_
 
 Notes on the same run:
 
-- The whole run took 39.8 minutes of wall time on 8 cores (298 CPU-minutes). The eight pattern
-  runs took 687 to 854 s of CPU each, read_energy 597 s, slice_read 69 to 102 s a run (17 runs),
-  code_sweep 43 to 86 s a run (40 runs), write_skew 156 to 203 s a run (5 runs) and standby 16 s.
-  read_snm, sa_offset, underdrive and write_margin print no CPU time, and their run folders'
-  file times give 1407, 584, 1007 and 1590 s of wall time in all.
+- The whole run took 58.9 minutes of wall time on 8 cores, while other jobs of a few cores ran on
+  the machine for part of it. Per run: pattern about 800 s of CPU, slice_read 156 s (15 runs),
+  code_sweep 125 s (40 runs), write_skew 261 s (7 runs), weak_pass 140 s (2 runs), underdrive
+  332 s (5 runs), read_snm 9 s (300 samples), from the first run folder of each. The planted
+  faults took 320 s, and signoff/slice.toml 14 s.
+- The extraction finds 12.5 fF of wire on each bitline against the 9 fF estimate of the schematic
+  column, so the extracted split is smaller: 511 mV at worst (ss_cold, -20 C) against 700 mV at
+  worst on the schematic (fs_hot, run of commit 237d15c), and read access rose from 4.33 to
+  4.68 ns (ss_cold, -20 C). doc/layout.rst gives the wire loads.
+- sa_offset centres its inputs at the extracted slice's common mode at sae and reads 10.7, 10.6,
+  17.1, 124.2 and 9.6 mV of sigma at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 81.5 nA and the row decoder 17.0 uA. No
   row bounds the decoder's leakage.
 - The read window is 0.149 ns at ff_hot, 1.95 V and 85 C (write_skew).

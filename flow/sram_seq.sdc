@@ -32,9 +32,10 @@ set_multicycle_path -hold 2 -from [get_ports {q[*]}]
 
 # READ WINDOW
 # A read launches a, col_sel, pre_n and rd with wl_en at E0, and each must reach its pin at most
-# 0.149 ns after wl_en (ff, 1.95 V, 85 C). OpenSTA times a data check on the launching edge, and the
-# negative margin allows exactly that lag. The slow corner is held to the same margin, since no
-# window has been measured there.
+# 0.149 ns after wl_en. OpenSTA times a data check on the launching edge, and the negative margin
+# allows exactly that lag. write_skew on the extracted slice (run of commit 00278c4) measured the
+# window at 0.149 ns at ff_hot and 0.569 ns at ss_cold, but the flow reads one SDC for both
+# corners, so the slow corner is held to the fast corner's window as well.
 foreach line [get_ports {a[*] col_sel[*] pre_n rd}] {
   set_data_check -rise_from [get_ports wl_en] -to $line -setup -0.149
 }
@@ -48,3 +49,9 @@ foreach line [get_ports {d[*]}] {
 foreach line [get_ports {a[*] col_sel[*] d[*]}] {
   set_data_check -rise_from [get_ports wr_en] -to $line -setup -2.5
 }
+
+# RESET RELEASE
+# The phase and strobe flops are cleared through rst_n OR reset_seen, which the first edge of a
+# reset lifts, so a rising rst_n never reaches their clear pins. rst_n must stay low over at least
+# two rising edges of clk4.
+set_false_path -hold -rise_from [get_ports rst_n] -to [all_registers -async_pins]

@@ -22,94 +22,81 @@ module sram_seq (
     output logic       valid     // dout holds the last read
 );
 
-    typedef enum logic [1:0] {IDLE, EDGE0, EDGE1, EDGE2} phase_t;
+    // RESET
+    // The phase and strobe flops clear as soon as rst_n falls, and their clear is lifted at the
+    // first clock edge of the reset, so the release never races the edge after rst_n rises. From
+    // then on rst_n holds them clear through their D inputs, as it does from power-up.
+    logic reset_seen;            // rst_n was low at the edge before
+    logic clear_n;               // clear of the phase and strobe flops
+    logic hold;                  // first edge of a reset
+    logic clear;                 // second and later edges of a reset
 
-    phase_t phase;
-    logic   write;
+    always_ff @(posedge clk4) reset_seen <= !rst_n;
 
-    assign ready = (phase == IDLE);
+    assign clear_n = rst_n || reset_seen;
+    assign hold    = !rst_n && !reset_seen;
+    assign clear   = !rst_n && reset_seen;
 
     // PHASE AND STROBES
-    // wl_en, sae and wr_en clear at once on reset, so no wordline or write stays up.
+    // One-hot, one ring for reads and one for writes, each flop named after the edge it follows.
+    // last marks E2 of either.
     // A write opens its wordline and driver at E1, an edge after its address, column and data,
     // so a late one of those lands on bitlines that precharge still holds.
-    always_ff @(posedge clk4 or negedge rst_n) begin
-        if (!rst_n) begin
-            phase <= IDLE;
-            wl_en <= 1'b0;
-            sae   <= 1'b0;
-            wr_en <= 1'b0;
+    logic busy, last;
+    logic read0, read1, read2;
+    logic write0, write1;
+    logic take;
+
+    assign take  = rst_n && cs && !busy;
+    assign ready = !busy;
+
+    always_ff @(posedge clk4 or negedge clear_n) begin
+        if (!clear_n) begin
+            busy   <= 1'b0;
+            last   <= 1'b0;
+            read0  <= 1'b0;
+            read1  <= 1'b0;
+            read2  <= 1'b0;
+            write0 <= 1'b0;
+            write1 <= 1'b0;
+            wl_en  <= 1'b0;
+            sae    <= 1'b0;
+            wr_en  <= 1'b0;
         end else begin
-            case (phase)
-                IDLE: if (cs) begin
-                    phase <= EDGE0;
-                    wl_en <= !we;
-                end
-                EDGE0: begin
-                    phase <= EDGE1;
-                    if (write) begin
-                        wl_en <= 1'b1;
-                        wr_en <= 1'b1;
-                    end else begin
-                        wl_en <= 1'b0;
-                        sae   <= 1'b1;
-                    end
-                end
-                EDGE1: begin
-                    phase <= EDGE2;
-                    if (write) wl_en <= 1'b0;
-                end
-                EDGE2: begin
-                    phase <= IDLE;
-                    sae   <= 1'b0;
-                    wr_en <= 1'b0;
-                end
-            endcase
+            busy   <= take || (rst_n && busy && !last);
+            last   <= rst_n && (read1 || write1);
+            read0  <= take && !we;
+            read1  <= rst_n && read0;
+            read2  <= rst_n && read1;
+            write0 <= take && we;
+            write1 <= rst_n && write0;
+            wl_en  <= (take && !we) || (rst_n && write0);
+            sae    <= rst_n && (read0 || read1);
+            wr_en  <= rst_n && (write0 || write1);
         end
     end
 
     // REQUEST AND PRECHARGE
-    // pre_n and rd return to idle at the second clock edge of a reset, a full period after
-    // wl_en fell. At the first edge a reset just before it would turn precharge on while the
-    // decoder still holds the wordline up.
-    logic reset_seen;
-
+    // The first edge of a reset holds every line below, and the second returns them to idle, a full
+    // period after wl_en fell. At the first edge a reset just before it would turn precharge on
+    // while the decoder still holds the wordline up.
     always_ff @(posedge clk4) begin
-        reset_seen <= !rst_n;
-        if (!rst_n) begin
-            if (reset_seen) begin
-                pre_n   <= 1'b0;
-                rd      <= 1'b0;
-                write   <= 1'b0;
-                col_sel <= 2'b00;
-                a       <= '0;
-                d       <= '0;
-                dout    <= '0;
-                valid   <= 1'b0;
-            end
-        end else begin
-            case (phase)
-                IDLE: if (cs) begin
-                    pre_n   <= !we;
-                    rd      <= !we;
-                    write   <= we;
-                    col_sel <= addr[0] ? 2'b10 : 2'b01;
-                    a       <= addr[4:1];
-                    d       <= din;
-                    valid   <= 1'b0;
-                end
-                EDGE0: if (write) pre_n <= 1'b1;
-                EDGE2: begin
-                    pre_n <= 1'b0;
-                    rd    <= 1'b0;
-                    if (!write) begin
-                        dout  <= q;
-                        valid <= 1'b1;
-                    end
-                end
-                default: ;
-            endcase
+        pre_n <= (take && !we) || (rst_n && (read0 || read1 || write0 || write1)) || (hold && pre_n);
+        rd    <= (take && !we) || (rst_n && (read0 || read1)) || (hold && rd);
+        valid <= (rst_n && read2) || (valid && !take && !clear);
+
+        if (take) begin
+            col_sel <= addr[0] ? 2'b10 : 2'b01;
+            a       <= addr[4:1];
+            d       <= din;
+        end else if (clear) begin
+            col_sel <= 2'b00;
+            a       <= '0;
+            d       <= '0;
         end
+
+        if (rst_n && read2) dout <= q;
+        else if (clear) dout <= '0;
     end
 
 endmodule

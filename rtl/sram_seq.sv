@@ -80,10 +80,16 @@ module sram_seq (
     // The first edge of a reset holds every line below, and the second returns them to idle, a full
     // period after wl_en fell. At the first edge a reset just before it would turn precharge on
     // while the decoder still holds the wordline up.
+    // pre_n drives only its pin and holds through a copy, because the read window leaves no room
+    // for the load of its own feedback at ff. The copy tests read2 as well, which never changes its
+    // value, so that synthesis keeps the two flops apart.
+    logic pre_n_copy;
+
     always_ff @(posedge clk4) begin
-        pre_n <= (take && !we) || (rst_n && (read0 || read1 || write0 || write1)) || (hold && pre_n);
-        rd    <= (take && !we) || (rst_n && (read0 || read1)) || (hold && rd);
-        valid <= (rst_n && read2) || (valid && !take && !clear);
+        pre_n_copy <= (take && !we) || (rst_n && busy && !last && !read2) || (hold && pre_n_copy);
+        pre_n      <= (take && !we) || (rst_n && busy && !last) || (hold && pre_n_copy);
+        rd         <= (take && !we) || (rst_n && (read0 || read1)) || (hold && rd);
+        valid      <= (rst_n && read2) || (valid && !take && !clear);
 
         if (take) begin
             col_sel <= addr[0] ? 2'b10 : 2'b01;

@@ -48,3 +48,69 @@ the corner's header and netlist, writes params.txt, runs the model in Icarus on 
 of word 0 at code 011, and runs code_sweep's read of 0 on the extracted slice at the same corner.
 It prints every parameter, the wordline level and split at each code, model_access_ns,
 slice_access_ns and error_pct, which the row model_agreement holds within 15%.
+
+Open points
+-----------
+
+- At ff_hot and 1.95 V the isolation pfets pass the falling data line to the latch node while sae
+  is still low, and the output stage turns q about 0.5 ns before sae (extracted slice: q at 44.54
+  ns, sae at the amplifiers at 45.10 ns, dl at 0.60 V). The model times q from sae only, so it
+  reads 3.94 ns there against the slice's 3.29 ns, 19.5% long. A run of the amplifier alone, its
+  data line loaded by 18 fF and pulled at the fitted rate for the pulse, did not turn q, because the
+  latch node's charge lifts the line again once the pull stops.
+- sigma_offset is not fitted, so the model refuses no code yet.
+
+Sequencer timing
+----------------
+
+flow/run.sh takes sram_seq through the kit's OpenROAD flow on sky130hd at its slow (ss, -40 C,
+1.40 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5% derate. The phase is two one-hot
+rings, one for reads and one for writes, and wl_en, sae and wr_en come straight from flops. The
+phase and strobe flops clear while rst_n is low, but their clear lifts at the first clock edge of
+a reset, after which rst_n holds them through their D inputs, so a rising rst_n never releases a
+clear pin and the fast corner meets hold (+0.161 ns). A lockstep bench compared this RTL with the
+one before it every 10 ps over 400,000 cycles and 16,946 resets of two edges or more, with no
+difference.
+
+Setup at the slow corner stays short. There the clock tree takes about 1.2 ns, clock to q 1.25 to
+1.6 ns and setup 0.35 to 0.8 ns, which leaves 0.5 to 0.9 ns of logic in the 2.5 ns period. The
+attempts, with the flow's figures (setup at slow, hold at fast, violations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Setup
+     - Hold
+     - Violations
+   * - First cut, with cells of 2.7 ns clock to q, enable flops and mux2 kept out
+     - -2.38 ns
+     - -0.022 ns
+     - 0
+   * - Fully synchronous flops, outputs gated by rst_n
+     - -3.04 ns
+     - +0.153 ns
+     - 0
+   * - One-hot rings and the clear that the first reset edge lifts
+     - -2.10 ns
+     - +0.118 ns
+     - 0
+   * - The same without port buffers
+     - -2.25 ns
+     - +0.051 ns
+     - 0
+   * - pre_n through a copy flop (mapped to a 2.9 ns or4b_1)
+     - -3.69 ns
+     - +0.155 ns
+     - 0
+   * - pre_n through a distinct copy flop
+     - -2.14 ns
+     - +0.161 ns
+     - 0
+
+The worst path is the load enable of the 14 line flops, from busy and cs (-2.07 ns), then rst_n
+into the lines (-1.74 ns) and ready (-1.20 ns). The read window's data checks meet 0.149 ns at
+the fast corner (+0.046 ns); one SDC serves both corners, so the slow corner is held to the same
+0.149 ns and misses by 0.31 ns, where write_skew measures 0.569 ns at ss_cold. The flow's power
+report gives 32.7 pJ an access at the fast corner, with the activity set in flow/figures.tcl and
+no simulated activity behind it, so that figure is an estimate.

@@ -157,7 +157,12 @@ with estimated wire loads. Rows marked own are the project's additions to the sp
 | late_read_split and late_read_split_high (own) | 0.997 to 1.006 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
 | write_margin_fast_cold (own) | 784 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic |
 | slice_split (slice.toml, own) | 252 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
-| model_agreement, sequencer and flow rows | | | | not built, open |
+| model_agreement | 19.5% | at most 15% | ff_hot (2.4 to 9.4% elsewhere), run of commit 09d292a | missed, open |
+| sequencer_bench | 0 failures | 0 | untimed model, Icarus, run of commit 09d292a | met |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus, run of commit 09d292a | met |
+| flow_setup_slack | -2.14 ns | at least 0 | slow Liberty corner, 5% derate, run of commit 09d292a | missed, open |
+| flow_hold_slack | +0.161 ns | at least 0 | fast Liberty corner, 5% derate, run of commit 09d292a | met |
+| flow_violations | 0 | 0 | routed sequencer, run of commit 09d292a | met |
 
 Read energy by block, from each block's own supply, at tt, 1.8 V and 27 C (read_energy, same run):
 
@@ -186,6 +191,9 @@ Notes on the same run:
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 81.5 nA and the row decoder 17.0 uA. No
   row bounds the decoder's leakage.
 - The read window is 0.149 ns at ff_hot, 1.95 V and 85 C (write_skew).
+- The model, sequencer and flow rows come from the later sign-off run of commit 09d292a, whose
+  other figures equal those above. model_fit took about 220 s of CPU a corner, the flow 165 s on up
+  to four cores, and the sequencer benches seconds; that run took WALLCI.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
 Running

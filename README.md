@@ -193,7 +193,12 @@ Notes on the same run:
 - The read window is 0.149 ns at ff_hot, 1.95 V and 85 C (write_skew).
 - The model, sequencer and flow rows come from the later sign-off run of commit 09d292a, whose
   other figures equal those above. model_fit took about 220 s of CPU a corner, the flow 165 s on up
-  to four cores, and the sequencer benches seconds; that run took WALLCI.
+  to four cores, and the sequencer benches seconds. That run took 63.2 minutes of wall time, over
+  the 60 minutes that CI must hold, and failed at the planted faults, because the logic fault's
+  patch no longer applied to the restructured sequencer. The patch was remade in commit 9cca610.
+  In `signoff run signoff/sram.toml --only faults` on a clean clone of that commit the patch
+  applied and the patched sequencer bench printed 670 failures, but the run had not finished its
+  clean baseline, so that check gave no verdict here.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
 Running

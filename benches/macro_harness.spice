@@ -10,8 +10,11 @@
 * sharing the machine. 3e-3 cut the time by a fifth and moved the access energy of an 80 ns run by 0.5%.
 * KLU then ran the pattern deck at tt in 900 s of CPU against 1320 s, with the same errors and an
 * access energy within 0.01%. It breaks .noise, so only transient decks include this file.
+* The start states set q of every cell by .ic. With them the operating point spent 100 plain
+* Newton iterations without converging before gmin stepping found it (slice deck at tt), so
+* noopiter starts with gmin stepping.
 .option reltol=3e-3 vntol=1e-5 abstol=1e-10
-.option klu
+.option klu noopiter
 
 * GROUND
 vss vss 0 0

@@ -4,7 +4,10 @@
 .include ../spice/array_loads.spice
 .include ../spice/column.spice
 
-.option klu
+* The start states set q of every cell by .ic. With them the operating point spent 100 plain
+* Newton iterations without converging before gmin stepping found it (slice deck at tt), so
+* noopiter starts with gmin stepping.
+.option klu noopiter
 
 * SUPPLY
 vdd vdd 0 {vdd}

@@ -4,6 +4,9 @@ arolow-sram standby: array leakage with every wordline low and precharge on
 .include ../spice/array.spice
 .include ../spice/column.spice
 
+* As in the other whole-array decks, the operating point goes straight to gmin stepping.
+.option noopiter
+
 * SUPPLIES
 * The array has its own source, so its current is read apart from the decoder's.
 varray vdd_array 0 {vdd}

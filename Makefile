@@ -10,8 +10,11 @@ COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/sli
 GENERATED := spice/array.spice spice/array_loads.spice benches/state_macro.spice benches/state_array.spice benches/state_slice.spice benches/state_slice_checkerboard.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/sram_seq.sv
+RECORDS := $(BUILD)/records
+RECORD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+TRAFFIC := 20000
 
-.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew clean
+.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew march traffic clean
 
 all: build pattern
 
@@ -89,6 +92,47 @@ alias-copy: build
 
 leg-skew: build
 	$(PYTHON) scripts/copies.py leg-skew
+
+# MODEL RECORDS
+# March C- and random traffic on the timed model, too long for CI. Each corner's parameters come
+# from its own model_fit run, tagged with the commit it ran on. A run's counts go into
+# build/records/TEST.txt, and the target fails after the table when any testbench failed.
+$(RECORDS)/%/params.txt: model/fit.py model/fit_tb.sv model/sram_model.sv $(RTL) | build
+	signoff sim signoff/sram.toml model_fit --corner $* -j 1 --out $(RECORDS)/$*
+	git describe --always --dirty > $(RECORDS)/$*/commit
+	cp $(RECORDS)/$*/spec/model_fit/params.txt $@
+
+$(RECORDS)/records.vvp: model/records_tb.sv model/sram_model.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# $(1) test, $(2) corners, $(3) codes, $(4) plusargs
+define records
+	@mkdir -p $(RECORDS)/$(1)
+	@status=0; \
+	printf '%-8s %-4s %8s %8s %6s %7s %s\n' corner code writes reads errors x_reads params > $(RECORDS)/$(1).txt; \
+	for corner in $(2); do \
+	    if [ $$corner = untimed ]; then params=; commit=-; \
+	    else params=+params=$(RECORDS)/$$corner/params.txt; commit=$$(cat $(RECORDS)/$$corner/commit); fi; \
+	    for code in $(3); do \
+	        log=$(RECORDS)/$(1)/$$corner-$$code.log; \
+	        vvp -n $(RECORDS)/records.vvp $$params +code=$$code $(4) > $$log 2>&1 || status=1; \
+	        awk -v corner=$$corner -v code=$$code -v commit=$$commit \
+	            '$$2 == "=" { value[$$1] = $$3 } \
+	             END { printf "%-8s %-4s %8s %8s %6s %7s %s\n", corner, code, value["writes"], value["reads"], \
+	                   value["errors"], value["x_reads"], commit; exit !("x_reads" in value) }' \
+	            $$log >> $(RECORDS)/$(1).txt || status=1; \
+	    done; \
+	done; \
+	cat $(RECORDS)/$(1).txt; \
+	exit $$status
+endef
+
+march: $(RECORD_CORNERS:%=$(RECORDS)/%/params.txt) $(RECORDS)/records.vvp
+	$(call records,march,untimed $(RECORD_CORNERS),0 1 2 3 4 5 6 7,+march)
+
+traffic: $(RECORD_CORNERS:%=$(RECORDS)/%/params.txt) $(RECORDS)/records.vvp
+	$(call records,traffic,untimed $(RECORD_CORNERS),3,+traffic=$(TRAFFIC) +seed=1)
 
 clean:
 	rm -rf $(BUILD)

@@ -19,6 +19,8 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 CODES = range(8)
 SPLITS_MV = (50, 100, 200, 400, 800)
+OFFSET_SEEDS = range(1, 11)
+OFFSET_STEPS = 12
 
 # The sequencer's bridges put a line's 50% point 1.2 ns after its clk4 edge (1.1 ns of delay and
 # half of a 0.2 ns ramp), in the model as in every bench. Each block run starts at such a bridge.
@@ -33,9 +35,9 @@ def flat_cells(text):
     return re.sub(r"(xslice\.xcell\d+)\.", r"\1_", text) if "xcell0_q" in Path(NETLIST).read_text() else text
 
 
-def ngspice(name, body):
+def ngspice(name, body, header=HEADER):
     deck = RUN / f"{name}.sp"
-    deck.write_text(f"model_fit {name}\n.include \"{HEADER}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
+    deck.write_text(f"model_fit {name}\n.include \"{header}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True, timeout=1500)
     (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
     trouble = [line for line in (done.stdout + done.stderr).splitlines() if TROUBLE.search(line)]
@@ -192,7 +194,105 @@ def slice_run(code):
     text = text.replace('"$ROOT/build/cosim/slice.vvp"', '"./slice.vvp"')
     text = re.sub(r"(?m)^\.param code=3$", f".param code={code}", text)
     values = ngspice("slice", f".param vdd={VDD}\n" + flat_cells(text))
-    return need(values, ["access_ns"], "slice")[0]
+    return need(values, ["access_ns", "cm_drop_mv"], "slice")
+
+
+# OFFSET
+# The sense amplifier with its mux legs, precharge and write driver, as in sa_offset, under the
+# kit's mismatch at fixed seeds, one ngspice run a seed because a run keeps its sample across
+# reset. The inputs are centred at the slice's common mode at sae, and the offset is found by
+# bisection to 0.24 mV within +-500 mV, since single samples reach 250 mV at sf_cold.
+def offset_runs(drop_mv):
+    body = f"""
+.param dv=0
+vdd vdd 0 {VDD}
+vss vss 0 0
+vbl bl_s 0 pwl(0 {VDD} 2.2n {VDD} 2.35n {{{VDD}-{drop_mv / 1000}+dv/2}})
+vblb blb_s 0 pwl(0 {VDD} 2.2n {VDD} 2.35n {{{VDD}-{drop_mv / 1000}-dv/2}})
+rbl bl_s bl0 5k
+rblb blb_s blb0 5k
+cbl bl0 0 20f
+cblb blb0 0 20f
+xmux0 bl0 blb0 dl dlb vdd vss vdd vss col_mux
+rbl1 vdd bl1 5k
+rblb1 vdd blb1 5k
+cbl1 bl1 0 20f
+cblb1 blb1 0 20f
+xmux1 bl1 blb1 dl dlb vss vdd vdd vss col_mux
+cdl dl 0 5f
+cdlb dlb 0 5f
+vpre pre_s 0 pwl(0 0 2n 0 2.15n {VDD})
+rpre pre_s pre_n 2k
+xpre dl dlb pre_n vdd precharge
+xwrite dl dlb vss vss vdd vss write_driver
+vsae sae_s 0 pwl(0 0 4.6n 0 4.75n {VDD})
+rsae sae_s sae 2k
+xsa dl dlb sae q vdd vss sense_amp
+cq q 0 5f
+.control
+save q
+setplot const
+let lo = -0.5
+let hi = 0.5
+let qlo = 0
+let qhi = 0
+let qmid = 0
+let count = 0
+alterparam dv = $&lo
+reset
+tran 5p 8.6n
+let qlo = v(q)[length(v(q)) - 1]
+destroy all
+alterparam dv = $&hi
+reset
+tran 5p 8.6n
+let qhi = v(q)[length(v(q)) - 1]
+destroy all
+if (qlo > {VDD / 2}) or (qhi < {VDD / 2})
+  echo "error: offset not bracketed within +-500 mV"
+  quit 1
+end
+while count < {OFFSET_STEPS}
+  let mid = 0.5 * (lo + hi)
+  alterparam dv = $&mid
+  reset
+  tran 5p 8.6n
+  let qmid = v(q)[length(v(q)) - 1]
+  destroy all
+  if qmid > {VDD / 2}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let count = count + 1
+end
+let offset = 500 * (lo + hi)
+echo "offset_mv = $&offset"
+quit 0
+.endc
+"""
+    # Each seed gets its own copy of the header, because ngspice keeps the first of two seed
+    # options and the corner's header already sets one.
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        text = Path(HEADER).read_text()
+        text, switched = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*\S+", ".param MC_MM_SWITCH=1", text)
+        text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", text)
+        if switched != 1 or seeded != 1:
+            sys.exit(f"model_fit: the header has no single mismatch switch and seed to set ({switched}, {seeded})")
+        header = RUN / f"header_seed{seed}.spice"
+        header.write_text(text)
+        offsets.append(need(ngspice(f"offset{seed}", body, header), ["offset_mv"], f"offset{seed}")[0])
+    return offsets
+
+
+def offset_bound(offsets):
+    """A 95% upper bound on the offset's RMS about zero, from chi-square with ten degrees of
+    freedom (its 5% point is 3.940). The RMS keeps a mean offset, which the spread would drop."""
+    if len(offsets) != 10:
+        sys.exit("model_fit: the offset bound is set for ten samples")
+    rms = math.sqrt(sum(offset ** 2 for offset in offsets) / len(offsets))
+    return rms, rms * math.sqrt(len(offsets) / 3.940)
 
 
 # MODEL
@@ -214,14 +314,35 @@ def model_run(parameters, code):
     return access
 
 
+def refused_codes():
+    """The codes at which the model, with the params.txt that model_run wrote, reads word 0 as x."""
+    refused = []
+    for code in CODES:
+        done = subprocess.run(["vvp", "-n", str(RUN / "fit.vvp"), f"+params={RUN / 'params.txt'}", f"+code={code}"],
+                              capture_output=True, text=True, timeout=120)
+        (RUN / f"model{code}.log").write_text(done.stdout + done.stderr)
+        values = {match[1]: float(match[2]) for line in done.stdout.splitlines() if (match := VALUE.match(line))}
+        if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
+            sys.exit(f"model_fit: the model run at code {code} failed: {done.stdout.strip()[-200:]}")
+        errors, unknown = need(values, ["read_errors", "x_reads"], f"model{code}")
+        if errors and not unknown:
+            sys.exit(f"model_fit: the model read back the wrong data at code {code}")
+        if unknown:
+            refused.append(code)
+    return refused
+
+
 if __name__ == "__main__":
     code = 3
     levels, rows, pulses, rates = row_runs()
     t_sae, t_latch, tau_latch = sense_runs()
     parameters = {"vdd": VDD, "t_line": T_LINE, "t_sae": t_sae, "t_latch": t_latch, "tau_latch": tau_latch}
     parameters |= {f"row{k}": rows[k] for k in CODES} | {f"pulse{k}": pulses[k] for k in CODES} | {f"rate{k}": rates[k] for k in CODES}
+    extracted, drop_mv = slice_run(code)
+    offsets = offset_runs(drop_mv)
+    offset_rms, parameters["sigma_offset"] = offset_bound(offsets)
     model = model_run(parameters, code)
-    extracted = slice_run(code)
+    refused = refused_codes()
     for name, value in parameters.items():
         print(f"{name} = {value:.5g}")
     for k in CODES:
@@ -230,3 +351,11 @@ if __name__ == "__main__":
     print(f"model_access_ns = {model:.4f}")
     print(f"slice_access_ns = {extracted:.4f}")
     print(f"error_pct = {100 * abs(model - extracted) / extracted:.3f}")
+    print(f"cm_drop_mv = {drop_mv:.1f}")
+    for seed, offset in zip(OFFSET_SEEDS, offsets):
+        print(f"offset{seed}_mv = {offset:.2f}")
+    print(f"offset_mean_mv = {sum(offsets) / len(offsets):.2f}")
+    print(f"offset_rms_mv = {offset_rms:.2f}")
+    for k in CODES:
+        print(f"refused{k} = {int(k in refused)}")
+    print(f"refused_codes = {len(refused)}")

@@ -41,6 +41,7 @@ module fit_tb;
         $display("access_ns = %0.4f", macro.access_ns);
         $display("split_mv = %0.2f", macro.split_mv);
         $display("read_errors = %0d", (dout === 8'h00) ? 0 : 1);
+        $display("x_reads = %0d", $isunknown(dout) ? 1 : 0);
         $finish;
     end
 

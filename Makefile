@@ -100,7 +100,7 @@ leg-skew: build
 $(RECORDS)/%/params.txt: model/fit.py model/fit_tb.sv model/sram_model.sv $(RTL) | build
 	signoff sim signoff/sram.toml model_fit --corner $* -j 1 --out $(RECORDS)/$*
 	git describe --always --dirty > $(RECORDS)/$*/commit
-	cp $(RECORDS)/$*/spec/model_fit/params.txt $@
+	cp $(RECORDS)/$*/spec/model_fit/$*/params.txt $@
 
 $(RECORDS)/records.vvp: model/records_tb.sv model/sram_model.sv $(RTL)
 	@mkdir -p $(dir $@)

@@ -38,7 +38,8 @@ since precharge, or with both or no columns selected, gives x.
    * - t_latch, tau_latch
      - the amplifier resolving splits of 50 to 800 mV, fitted by least squares on ln(vdd / split)
    * - sigma_offset
-     - not fitted yet: the fit has no mismatch run of its own, so no code is refused (open item model_code_validity)
+     - the sense amplifier with its mux legs, precharge and write driver under the kit's mismatch at
+       seeds 1 to 10, inputs centred at the slice's common mode at sae: an upper bound on the offset
 
 Fit
 ---
@@ -49,6 +50,72 @@ of word 0 at code 011, and runs code_sweep's read of 0 on the extracted slice at
 It prints every parameter, the wordline level and split at each code, model_access_ns,
 slice_access_ns and error_pct, which the row model_agreement holds within 15%.
 
+The offset runs use the slice run's common mode at sae (cm_drop_mv, the mean of its reads of 1
+and 0 at code 011), as sa_offset does, and find each sample's offset by bisection to 0.24 mV. Each
+seed runs in its own ngspice process with a copy of the corner's header in which the mismatch
+switch is on and the seed replaced, because a run keeps one sample and ngspice takes the first of
+two seed options. Seeds 1 to 10 are sa_offset's first ten samples, and each agrees with that sample
+in the sign-off run of commit 09d292a within 0.14 mV, and within 0.5 mV at sf_cold.
+
+Ten samples give a rough sigma, so the model takes a bound rather than the estimate. sigma_offset
+is the 95% upper confidence bound on the offset's root mean square about zero, the RMS times
+sqrt(10 / 3.940), where 3.940 is the 5% point of chi-square with ten degrees of freedom, so the
+bound is 1.59 times the RMS. The RMS is used in place of the spread about the mean because a read
+of either value must overcome the whole offset, mean included. model_fit then reads word 0 through
+the model at every code with the new params.txt and prints refused0 to refused7 (1 for a read that gave x) and refused_codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode below VDD
+     - Offset mean
+     - Offset RMS
+     - sigma_offset
+     - Smallest split (code 111)
+     - Refused codes
+   * - tt, 1.8 V, 27 C
+     - 625 mV
+     - 1.7 mV
+     - 8.1 mV
+     - 12.9 mV
+     - 1185 mV
+     - none
+   * - ss_cold, 1.4 V, -20 C
+     - 203 mV
+     - -1.4 mV
+     - 13.0 mV
+     - 20.8 mV
+     - 534 mV
+     - none
+   * - ff_hot, 1.95 V, 85 C
+     - 640 mV
+     - 4.8 mV
+     - 11.3 mV
+     - 18.0 mV
+     - 1375 mV
+     - none
+   * - sf_cold, 1.4 V, -20 C
+     - 655 mV
+     - -84.7 mV
+     - 131.0 mV
+     - 208.7 mV
+     - 1235 mV
+     - 111
+   * - fs_hot, 1.4 V, 85 C
+     - 241 mV
+     - 0.5 mV
+     - 10.9 mV
+     - 17.3 mV
+     - 432 mV
+     - none
+
+These come from `signoff sim signoff/sram.toml model_fit --corner C -j 1`, run by `make march` on
+commit 825bf32 (tt, ss_cold) and da3003a (ff_hot, sf_cold, fs_hot), whose fit is the same. At
+sf_cold, code 111 splits 1235 mV against 6 sigma_offset of 1252 mV, so the model reads x there.
+A fit took about 225 s of CPU at a corner (1125 s for the five), of which the offset runs took 47
+to 57 s.
+
 Open points
 -----------
 
@@ -58,7 +125,106 @@ Open points
   reads 3.94 ns there against the slice's 3.29 ns, 19.5% long. A run of the amplifier alone, its
   data line loaded by 18 fF and pulled at the fitted rate for the pulse, did not turn q, because the
   latch node's charge lifts the line again once the pull stops.
-- sigma_offset is not fitted, so the model refuses no code yet.
+- The offset runs centre their inputs at the common mode of code 011 at every code. A higher code
+  leaves the lines nearer VDD, where the offset at sf_cold may differ from the 131 mV RMS found at
+  mid-rail, so the refusal of code 111 there rests on code 011's common mode.
+- The split that the model compares with 6 sigma_offset is its own, rate times pulse from the row
+  run (1069 mV at ss_cold and code 011), which is larger than the extracted slice's split at sae
+  (511 mV in code_sweep at the same corner).
+
+Records
+-------
+
+`make march` and `make traffic` run the model with sram_seq in Icarus (model/records_tb.sv), too
+long for CI. Each first runs model_fit at the five corners into build/records/CORNER and takes its
+params.txt, and then runs once untimed and once with each corner's parameters. The testbench
+checks every read against a reference array at E3 and prints writes, reads, errors and x reads.
+A read of x is counted as a refused read, not as an error, and the target fails when a run
+reports an error or prints no counts. The counts go to build/records/march.txt and traffic.txt.
+
+- March C- runs up, down and either order over the 32 words with the backgrounds 00 and 55 and
+  their complements, 640 accesses at each code from 000 to 111.
+- Traffic writes the 32 words and then makes 20,000 random accesses at code 011 with seed 1, each
+  a read or write with equal chance. A quarter reuse the last word, a quarter wait 1 to 8 idle
+  periods, a quarter raise cs early, while the access before is in flight, and the rest follow back
+  to back.
+
+March C- (make march on commit 3876214, with the parameters of the fit runs above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Accesses per code
+     - Errors
+     - x reads
+     - Parameters from
+   * - untimed
+     - 000 to 111
+     - 640
+     - 0
+     - 0
+     - none
+   * - tt, ss_cold
+     - 000 to 111
+     - 640
+     - 0
+     - 0
+     - model_fit on commit 825bf32
+   * - ff_hot, fs_hot
+     - 000 to 111
+     - 640
+     - 0
+     - 0
+     - model_fit on commit da3003a
+   * - sf_cold
+     - 000 to 110
+     - 640
+     - 0
+     - 0
+     - model_fit on commit da3003a
+   * - sf_cold
+     - 111
+     - 640
+     - 0
+     - 320 (every read, code refused)
+     - model_fit on commit da3003a
+
+Traffic (make traffic on commit 3876214, same parameters), 20,032 accesses at each corner
+(10,015 writes and 10,017 reads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Accesses
+     - Errors
+     - x reads
+     - Parameters from
+   * - untimed
+     - 011
+     - 20,032
+     - 0
+     - 0
+     - none
+   * - tt, ss_cold
+     - 011
+     - 20,032
+     - 0
+     - 0
+     - model_fit on commit 825bf32
+   * - ff_hot, sf_cold, fs_hot
+     - 011
+     - 20,032
+     - 0
+     - 0
+     - model_fit on commit da3003a
+
+The testbenches ran in 2.5 s (march, 48 runs) and 7.4 s (traffic, 6 runs) of CPU. A copy of the
+model whose writes to odd words flipped bit 4 gave 160 errors in March C- and a failing exit, so a
+wrong read is caught.
 
 Sequencer timing
 ----------------

@@ -216,6 +216,8 @@ make plots       # doc/slice.png and doc/sense_amp.png from the layout
 make test        # unit tests, then signoff run on every configuration in signoff/, then the open items
 make alias-copy  # copy with the predecoder's a2 wired to a1: pattern and read_energy at tt
 make leg-skew    # copies with the leg enables 100 ps early and late: underdrive at every corner
+make march       # model_fit at the five corners, then March C- on the timed model at every code
+make traffic     # the same fits, then 20,000 random accesses on the timed model at code 011
 ```
 
 The last two build patched copies of the tree in build/copies from the patches in tests/cases/,

@@ -60,6 +60,8 @@ def need(values, names, deck):
 # carries the extracted slice, fifteen more cells and its wire, at every code: the wordline's
 # rise to 50%, the read pulse, the level halfway through it, and the split at its end. The split
 # over the pulse is the cell's read current over the line capacitance.
+# sae stays low here, so the run also gives the turn, the wordline's rise to q falling through the
+# isolation pfets alone. Where q holds, turn reads 1000 ns and sae times the read.
 def row_runs():
     state = [f".ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={VDD}"]
     state += [f".ic v(xslice.xcell{row}.q)={VDD} v(xslice.xcell{row}.qb)=0" for row in range(1, 16)]
@@ -115,6 +117,13 @@ meas tran pulse{code} trig v(wl0) val=$&half{code} rise=1 targ v(wl0) val=$&half
 meas tran down{code} when v(wl0)=$&half{code} fall=1
 meas tran dl{code} find v(dl0) at=$&down{code}
 meas tran dlb{code} find v(dlb0) at=$&down{code}
+meas tran low{code} min v(q0) from=1.5n to=6n
+if low{code} < {VDD / 2}
+meas tran turn{code} trig v(wl0) val=$&half{code} rise=1 targ v(q0) val={VDD / 2} fall=1
+else
+let turn{code} = 1e-6
+print turn{code}
+end
 destroy all
 ''' for code in CODES)}
 quit
@@ -127,7 +136,8 @@ quit
     splits = [dlb - dl for dl, dlb in zip(need(values, [f"dl{code}" for code in CODES], "row"),
                                           need(values, [f"dlb{code}" for code in CODES], "row"))]
     rates = [1e3 * split / pulse for split, pulse in zip(splits, pulses)]
-    return levels, rows, pulses, rates
+    turns = [1e9 * value for value in need(values, [f"turn{code}" for code in CODES], "row")]
+    return levels, rows, pulses, rates, turns
 
 
 # SENSE
@@ -216,10 +226,11 @@ def model_run(parameters, code):
 
 if __name__ == "__main__":
     code = 3
-    levels, rows, pulses, rates = row_runs()
+    levels, rows, pulses, rates, turns = row_runs()
     t_sae, t_latch, tau_latch = sense_runs()
     parameters = {"vdd": VDD, "t_line": T_LINE, "t_sae": t_sae, "t_latch": t_latch, "tau_latch": tau_latch}
     parameters |= {f"row{k}": rows[k] for k in CODES} | {f"pulse{k}": pulses[k] for k in CODES} | {f"rate{k}": rates[k] for k in CODES}
+    parameters |= {f"turn{k}": turns[k] for k in CODES}
     model = model_run(parameters, code)
     extracted = slice_run(code)
     for name, value in parameters.items():

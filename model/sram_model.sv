@@ -26,6 +26,7 @@ module sram_model (
     real row [8];             // ns, wl_en at the pin to the selected wordline at 50%, each code
     real pulse [8];           // ns, read pulse, wordline up to wordline down at 50%, each code
     real rate [8];            // mV/ns, cell read current over the line capacitance at each code
+    real turn [8];            // ns, wordline up to q falling with sae still low, each code
     bit  timed = 1'b0;
 
     localparam real T_CLOCK = 2.5;  // ns, clk4 period; dout is captured 3 periods after E0
@@ -40,6 +41,7 @@ module sram_model (
             row[k] = 0.0;
             pulse[k] = 0.0;
             rate[k] = 1.0e6;
+            turn[k] = 1.0e3;
         end
         if ($value$plusargs("params=%s", file)) begin
             handle = $fopen(file, "r");
@@ -78,6 +80,14 @@ module sram_model (
                     "rate5":        rate[5] = value;
                     "rate6":        rate[6] = value;
                     "rate7":        rate[7] = value;
+                    "turn0":        turn[0] = value;
+                    "turn1":        turn[1] = value;
+                    "turn2":        turn[2] = value;
+                    "turn3":        turn[3] = value;
+                    "turn4":        turn[4] = value;
+                    "turn5":        turn[5] = value;
+                    "turn6":        turn[6] = value;
+                    "turn7":        turn[7] = value;
                     default: $fatal(1, "sram_model: unknown parameter %s in %s", name, file);
                 endcase
             end
@@ -115,9 +125,11 @@ module sram_model (
     // READ PATH
     // The wordline is up from t_line + row after E0 for the pulse, and the lines split at the cell
     // current over their capacitance while it is up. The latch then resolves in t_latch plus
-    // tau_latch times the log of vdd over the split. A split under six offset sigmas gives x, and
-    // so does a read whose q would come after the capture edge E3.
-    real t_e0, wordline_up, wordline_down, sae_up, split_mv, q_at;
+    // tau_latch times the log of vdd over the split. A line that falls far enough turns q through
+    // the isolation pfets before sae, turn after the wordline, so q takes the earlier of the two.
+    // A split under six offset sigmas gives x, and so does a read whose q would come after the
+    // capture edge E3.
+    real t_e0, wordline_up, wordline_down, sae_up, split_mv, latched_at, q_at;
     real access_ns = 0.0;
 
     always @(posedge clk4) if (ready && cs && rst_n) t_e0 = $realtime;
@@ -137,7 +149,10 @@ module sram_model (
             split_mv = rate[code] * (((sae_up < wordline_down) ? sae_up : wordline_down) - wordline_up);
             if (split_mv > 1.0e3 * vdd) split_mv = 1.0e3 * vdd;
             if (split_mv <= 0.0) split_mv = 1.0e-3;
-            q_at = sae_up + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);
+            latched_at = sae_up + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);
+            q_at = (wordline_up + turn[code] < latched_at) ? wordline_up + turn[code] : latched_at;
+            // The read is decided at sae's edge at the pin, so a turn before it is held to it.
+            if (q_at < $realtime) q_at = $realtime;
             access_ns = q_at - t_e0;
             if (split_mv < 6.0 * sigma_offset || access_ns > 3.0 * T_CLOCK)
                 q <= #(q_at - $realtime) 'x;

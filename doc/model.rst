@@ -15,7 +15,9 @@ For a read taken at the edge E0 (times in ns, splits in mV):
 - the lines split at rate[code], the cell's read current over the bitline and data-line
   capacitance, while the wordline is up and sae has not fired;
 - sae reaches the amplifiers at E1 + t_line + t_sae;
-- q settles at that time plus t_latch + tau_latch ln(1000 vdd / split).
+- the latch sets q at that time plus t_latch + tau_latch ln(1000 vdd / split);
+- a line that falls far enough turns q through the isolation pfets while sae is still low, at the
+  wordline's 50% point plus turn[code], and q takes the earlier of the two times.
 
 The access time is q's time less E0. q is x when the split is under six offset sigmas
 (sigma_offset), and when it would come after the capture edge E3, 7.5 ns after E0. A write stores d
@@ -35,6 +37,9 @@ since precharge, or with both or no columns selected, gives x.
      - the same run, with the extracted slice on wordline 0: split at the pulse's end over the pulse
    * - t_sae
      - the sae buffer with its wire and eight amplifiers
+   * - turn0..7
+     - the row run, whose slice keeps sae low: wordline 0 at 50% to q at VDD/2, or 1000 ns where q
+       holds
    * - t_latch, tau_latch
      - the amplifier resolving splits of 50 to 800 mV, fitted by least squares on ln(vdd / split)
    * - sigma_offset
@@ -49,15 +54,90 @@ of word 0 at code 011, and runs code_sweep's read of 0 on the extracted slice at
 It prints every parameter, the wordline level and split at each code, model_access_ns,
 slice_access_ns and error_pct, which the row model_agreement holds within 15%.
 
+Early output at ff_hot
+----------------------
+
+At ff_hot and 1.95 V the read of 0 pulls dl to 0.43 V by the end of the pulse. The isolation pfets
+pass the fall to the latch node x while sae is still low, and x carries the floating tail with it
+through the latch nfet whose gate is high, so x creeps from 1.07 V down past the output stage's
+threshold over the next nanosecond. q turns at 44.54 ns, 0.56 ns before sae reaches the
+amplifiers at 45.10 ns (code_sweep's read of 0 on the extracted slice, E0 at 41.25 ns). A model that
+times q from sae alone reads 3.94 ns there against the slice's 3.29 ns, 19.5% long.
+
+The creep depends on the line's and the latch node's charge together, so we time it in the row
+run, which already carries the extracted slice with sae held low. The attempts, each at ff_hot and
+code 011 against the slice's 3.29 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model
+     - Error
+   * - q from sae alone (model_fit, commit 8f6c443)
+     - 3.94 ns
+     - 19.5%
+   * - Amplifier alone, its data line loaded by 18 fF and pulled by a current at the fitted rate for
+       the pulse
+     - q never turned
+     - 19.5%
+   * - Amplifier alone, its data line driven from VDD down at the fitted rate for the pulse and held
+       (ngspice by hand on the ff_hot cells): q turns 0.98 ns after the wordline
+     - 2.73 ns
+     - 17%
+   * - The row run's own turn, 1.60 ns after the wordline (model_fit, commit 021cf8f)
+     - 3.36 ns
+     - 1.9%
+
+A driven line holds at its low level, so x follows it faster than in the slice, where the latch
+node's charge lifts dl from 0.43 V to 0.60 V before sae. Through a 20 kOhm source resistance the
+same run turned q 1.80 ns after the wordline, so the figure rests on the line's impedance, which
+only the slice run gives.
+
+With the turn in the model, model_fit reads as below (commit 021cf8f, each corner alone). q turns
+with sae low at every code at ff_hot and at codes 000 and 001 at fs_hot, and nowhere else, so the
+figures at code 011 move only at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Extracted slice
+     - Error
+     - CPU time
+   * - tt
+     - 4.006 ns
+     - 4.103 ns
+     - 2.4%
+     - 195 s
+   * - ss_cold
+     - 4.367 ns
+     - 4.677 ns
+     - 6.6%
+     - 191 s
+   * - ff_hot
+     - 3.356 ns
+     - 3.294 ns
+     - 1.9%
+     - 171 s
+   * - sf_cold
+     - 4.266 ns
+     - 4.542 ns
+     - 6.1%
+     - 186 s
+   * - fs_hot
+     - 3.981 ns
+     - 4.394 ns
+     - 9.4%
+     - 158 s
+
+The turn adds only measures to the row run, so model_fit's CPU time per corner stays near 200 s
+(199 s at ff_hot before the change).
+
 Open points
 -----------
 
-- At ff_hot and 1.95 V the isolation pfets pass the falling data line to the latch node while sae
-  is still low, and the output stage turns q about 0.5 ns before sae (extracted slice: q at 44.54
-  ns, sae at the amplifiers at 45.10 ns, dl at 0.60 V). The model times q from sae only, so it
-  reads 3.94 ns there against the slice's 3.29 ns, 19.5% long. A run of the amplifier alone, its
-  data line loaded by 18 fF and pulled at the fitted rate for the pulse, did not turn q, because the
-  latch node's charge lifts the line again once the pull stops.
 - sigma_offset is not fitted, so the model refuses no code yet.
 
 Sequencer timing

@@ -251,3 +251,33 @@ reads about 10 mV.
 On the extracted slice the common mode at sae is 625, 203, 639, 655 and 241 mV below VDD at tt,
 ss_cold, ff_hot, sf_cold and fs_hot (slice_read), and sa_offset centred there reads 10.7, 10.6,
 17.1, 124.2 and 9.6 mV of sigma (sign-off run of commit 00278c4).
+
+Timed model: q before sae at ff_hot
+-----------------------------------
+
+The first timed model took q from sae alone and read 3.94 ns at ff_hot against the extracted
+slice's 3.29 ns, 19.5% long against the 15% that model_agreement allows (model_fit on commit
+09d292a). At 1.95 V the read pulls dl far enough that the latch node follows it through the
+isolation pfet while sae is still low, and the output stage turns q about 0.5 ns before sae. Runs
+of the amplifier alone did not reproduce the turn, because it rests on the line's impedance. The
+row run of model_fit, which carries the extracted slice with sae low, now times the turn at each
+code, and the model takes the earlier of the turn and the latch. ff_hot then reads 1.9%
+(doc/model.rst, Early output at ff_hot).
+
+Sign-off run over 60 minutes
+----------------------------
+
+The whole `.ci/run` took 63.2 minutes on 8 cores (commit 09d292a) and 62 minutes on the landing of
+commit 8f6c443, against 60. Two causes were found in the deck logs.
+
+- Each cell's start state was two .ic lines, on q and qb. ngspice clears the matrix row of every
+  .ic node over every circuit node at each iteration of the transient's operating point, and the
+  plain Newton iterations ran out before gmin stepping converged, so the operating point took
+  about 28 s of every slice and macro run. The start states now set q alone, and the decks start
+  with gmin stepping (noopiter). The slice deck's operating point fell from 34 to 13 s at tt, and
+  every figure of code_sweep, slice_read and write_skew at tt stayed within 0.1%.
+- The bridges to the sequencer make ngspice lower trtol from 7 to 1 for the whole circuit, so the
+  macro pattern deck took 17,600 time steps, a quarter of them rejected. The pattern is judged on
+  bit errors alone, so its deck sets trtol back to the default of 7 and takes about 8,000 steps
+  with 0 errors. The analog benches keep trtol at 1, because at 7 their splits and energies moved
+  by up to 10% (slice_read at tt: the split at sae by 3.6%, read_energy by 3.1%).

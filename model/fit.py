@@ -318,7 +318,9 @@ def model_run(parameters, code):
     values = {match[1]: float(match[2]) for line in done.stdout.splitlines() if (match := VALUE.match(line))}
     if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
         sys.exit(f"model_fit: the model run failed: {done.stdout.strip()[-200:]}")
-    access, errors = need(values, ["access_ns", "read_errors"], "model")
+    access, errors, unknown = need(values, ["access_ns", "read_errors", "x_reads"], "model")
+    if unknown:
+        sys.exit(f"model_fit: the model refuses code {code} at this corner (x on dout), so it has no access time")
     if errors:
         sys.exit("model_fit: the model read back the wrong data")
     return access

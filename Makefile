@@ -11,7 +11,7 @@ GENERATED := spice/array.spice spice/array_loads.spice benches/state_macro.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/sram_seq.sv
 
-.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew clean
+.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew datasheet-sweeps datasheet-plots clean
 
 all: build pattern
 
@@ -89,6 +89,28 @@ alias-copy: build
 
 leg-skew: build
 	$(PYTHON) scripts/copies.py leg-skew
+
+# DATASHEET
+# The sweeps are not sign-off runs. Five mismatch samples a point keep them to about half an hour
+# on two cores, so their worst case is milder than that of the 30-sample rows.
+# Rows judged away from their own supply or code can miss (snm_gain below code 011), so signoff's
+# exit 1 is accepted. A run that printed no figure still stops datasheet-plots.
+SWEEPS ?= $(BUILD)/sweeps
+SWEEP_CORNERS ?= tt,sf_cold,fs_hot
+SWEEP_SAMPLES ?= 5
+SWEEP_NAME = make datasheet-sweeps on commit $$(git describe --always --dirty), $(SWEEP_CORNERS)
+DATASHEET_RUN ?=
+DATASHEET_NAME ?=
+
+datasheet-sweeps: build
+	signoff sim signoff/sram.toml read_snm write_margin --corner $(SWEEP_CORNERS) --at vdd=1.4,1.6,1.8,1.95 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/supply; test $$? -le 1
+	echo "$(SWEEP_NAME)" > $(SWEEPS)/supply/run.txt
+	signoff sim signoff/sram.toml read_snm --corner $(SWEEP_CORNERS) --at code2=0,1 --at code1=0,1 --at code0=0,1 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/codes; test $$? -le 1
+	echo "$(SWEEP_NAME)" > $(SWEEPS)/codes/run.txt
+
+datasheet-plots:
+	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the spec folder of a sign-off run"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --sweeps $(SWEEPS) --out doc $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")
 
 clean:
 	rm -rf $(BUILD)

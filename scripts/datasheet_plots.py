@@ -50,8 +50,11 @@ def figure(path, name):
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
+    try:
+        with open(LIMITS, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{LIMITS}: {error}")
     if not table.get("corner"):
         raise PlotError(f"{LIMITS}: no corners")
     return {corner["name"]: corner for corner in table["corner"]}
@@ -122,39 +125,58 @@ def wordline_plot(run, name, out, corner_table):
     return levels
 
 
-def supply_plot(sweeps, out):
+def supply_plot(sweeps, out, corner_table):
     spec = sweeps / "supply" / "spec"
     name = sweep_name(sweeps, "supply")
     pattern = r"(?P<corner>\w+?)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)_sample_(?P<sample>\d+)"
     snm_points, snm_samples = sample_points(bench_folder(spec, "read_snm"), pattern)
     margin_points, margin_samples = sample_points(bench_folder(spec, "write_margin"), pattern)
 
-    curves = {}
+    snm = {}
+    margin = {}
+    gains = {}
     for (corner, temp, vdd), samples in snm_points.items():
-        worst = min(figure(path / "post.log", "snm_mv") for path in samples.values())
-        curves.setdefault((f"read SNM, code 011, {corner}, {temp} C", "-"), []).append((float(vdd), worst))
+        values = [figure(path / "post.log", "snm_mv") for path in samples.values()]
+        snm.setdefault((corner, temp), []).append((float(vdd), min(values)))
+        gain = statistics.fmean(figure(path / "post.log", "gain_mv") for path in samples.values())
+        gains.setdefault((corner, temp), []).append((float(vdd), gain))
     for (corner, temp, vdd), samples in margin_points.items():
-        worst = min(figure(path / "run.log", "margin_mv") for path in samples.values())
-        curves.setdefault((f"write margin, {corner}, {temp} C", "--"), []).append((float(vdd), worst))
-    for points in curves.values():
-        if len(points) < 2:
-            raise PlotError(f"{spec}: a curve has fewer than two supplies")
+        values = [figure(path / "run.log", "margin_mv") for path in samples.values()]
+        margin.setdefault((corner, temp), []).append((float(vdd), min(values)))
+    for curves in (snm, margin):
+        for key, points in curves.items():
+            if len(points) < 2:
+                raise PlotError(f"{spec}: {' '.join(key)} has fewer than two supplies")
+            points.sort()
 
-    fig, axes = plt.subplots(figsize=SIZE)
+    colours = {corner: f"C{index}" for index, corner in enumerate(corner_table)}
+    unknown = {corner for corner, _ in snm | margin} - set(colours)
+    if unknown:
+        raise PlotError(f"{spec}: corners {sorted(unknown)} are not in {LIMITS.name}")
+    fig, (snm_axes, margin_axes) = plt.subplots(1, 2, figsize=SIZE)
+    panels = (
+        (snm_axes, snm, "read SNM, code 011", 90),
+        (margin_axes, margin, "write margin", 120),
+    )
     print("worst over samples against supply (mV)")
-    for (label, style), points in sorted(curves.items()):
-        points.sort()
-        axes.plot([vdd for vdd, _ in points], [value for _, value in points], style, marker="o", label=label)
-        print(f"{label}: " + ", ".join(f"{vdd} V {value:.0f}" for vdd, value in points))
-    axes.axhline(90, color="C3", linewidth=0.8, linestyle=":", label="read SNM limit, 90 mV")
-    axes.axhline(120, color="C3", linewidth=0.8, linestyle="-.", label="write margin limit, 120 mV")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("worst of the samples (mV)")
-    axes.set_ylim(bottom=0)
+    for axes, curves, title, limit in panels:
+        for (corner, temp), points in sorted(curves.items()):
+            style = "-" if temp.startswith("-") else "--"
+            axes.plot([vdd for vdd, _ in points], [value for _, value in points], style, marker="o",
+                      color=colours[corner], label=f"{corner}, {temp} C")
+            print(f"{title}, {corner}, {temp} C: " + ", ".join(f"{vdd} V {value:.0f}" for vdd, value in points))
+        axes.axhline(limit, color="C3", linewidth=0.8, linestyle=":", label=f"limit, {limit} mV")
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("VDD (V)")
+        axes.set_ylim(bottom=0)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6, loc="lower right")
+    snm_axes.set_ylabel("worst of the samples (mV)")
+    print("mean SNM gain of code 011 over 000 against supply (mV)")
+    for (corner, temp), points in sorted(gains.items()):
+        print(f"{corner}, {temp} C: " + ", ".join(f"{vdd} V {value:.1f}" for vdd, value in sorted(points)))
     samples = snm_samples if snm_samples == margin_samples else f"{snm_samples} and {margin_samples}"
-    axes.set_title(f"Read SNM and write margin against supply, worst of {samples} samples\n{name}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    fig.suptitle(f"Read SNM and write margin against supply, worst of {samples} samples\n{name}", fontsize=9)
     save(fig, out / "datasheet_margins.png")
 
 
@@ -174,7 +196,7 @@ def access_plot(run, name, out, corner_table):
         axes.bar([position + offset for position in range(len(corner_table))], column, width, label=label)
     axes.axhline(6, color="C3", linewidth=0.8, linestyle=":", label="limit, 6 ns")
     axes.set_xticks(range(len(corner_table)), list(corner_table))
-    axes.set_ylabel("read access, clk4 edge to q (ns)")
+    axes.set_ylabel("read access, E0 to q (ns)")
     axes.set_title(f"Read access by corner, slice_read, extracted slice, code 011\n{name}", fontsize=10)
     axes.grid(axis="y", alpha=0.3)
     axes.set_ylim(0, 8)
@@ -212,7 +234,7 @@ def energy_plot(run, name, out):
     print("read energy (pJ): " + ", ".join(f"{label} {value:.2f}" for label, value in zip(labels, values)))
 
 
-def code_plot(sweeps, out):
+def code_plot(sweeps, out, corner_table):
     spec = sweeps / "codes" / "spec"
     name = sweep_name(sweeps, "codes")
     pattern = (
@@ -235,7 +257,11 @@ def code_plot(sweeps, out):
     for (corner, temp, vdd), by_code in sorted(table.items()):
         means = [statistics.fmean(by_code[code]) for code in CODES]
         worst = [min(by_code[code]) for code in CODES]
-        axes.plot(range(8), means, marker="o", linestyle="-" if temp.startswith("-") else "--", label=f"{corner}, {temp} C")
+        if corner not in corner_table:
+            raise PlotError(f"{spec}: corner {corner} is not in {LIMITS.name}")
+        colour = f"C{list(corner_table).index(corner)}"
+        style = "-" if temp.startswith("-") else "--"
+        axes.plot(range(8), means, style, marker="o", color=colour, label=f"{corner}, {temp} C")
         print(f"{corner} {temp} C {vdd} V")
         for code, mean, low in zip(CODES, means, worst):
             print(f"  {code}: mean {mean:.1f}, worst {low:.1f}, mean gain over 000 {mean - means[0]:.1f}")
@@ -261,10 +287,10 @@ def main():
     try:
         corner_table = corners()
         wordline_plot(args.run, name, args.out, corner_table)
-        supply_plot(args.sweeps, args.out)
+        supply_plot(args.sweeps, args.out, corner_table)
         access_plot(args.run, name, args.out, corner_table)
         energy_plot(args.run, name, args.out)
-        code_plot(args.sweeps, args.out)
+        code_plot(args.sweeps, args.out, corner_table)
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

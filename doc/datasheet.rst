@@ -1,0 +1,708 @@
+arolow-sram datasheet
+=====================
+
+arolow-sram is a 256-bit single-port 6T SRAM macro in SKY130. The array has 16 rows of 16 cells,
+and a 2:1 column mux gives 32 words of 8 bits. Each access takes four edges of clk4, so a 400 MHz
+clk4 gives 100 MHz accesses. Reads lower the selected wordline below VDD by charge sharing with
+binary-weighted MOS capacitors chosen by code[2:0], which raises the read static noise margin.
+Writes, and reads at code 000, drive the wordline to VDD. Every transistor is an nfet_01v8 or a
+pfet_01v8.
+
+The macro is the transistor core sram_core and the access sequencer sram_seq, which is
+synthesised with the chip's logic. The figures below are the worst over the corners and samples
+named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - Organisation
+     - 32 words of 8 bits, 16 rows, 16 columns, 2:1 column mux
+   * - Supply
+     - 1.4 to 1.95 V, one supply
+   * - Temperature
+     - -20 to 85 C
+   * - Access rate
+     - one access every four clk4 edges (100 MHz at a 400 MHz clk4)
+   * - Read access, E0 to q
+     - 4.68 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
+   * - Read energy
+     - 4.15 pJ at code 011, 3.96 pJ at code 000 (tt, 1.8 V, 27 C)
+   * - Array standby leakage
+     - 81.5 nA (ff_hot, 1.95 V, 85 C); the row decoder adds 17.0 uA
+   * - Default underdrive code
+     - 011, wordline at 0.78 to 0.83 VDD over the corners
+
+Pins
+----
+
+sram_core (spice/sram_core.spice) takes the sequencer's lines directly. code[2:0] is static and
+is set by the chip's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Pin
+     - Dir
+     - Function
+   * - vdd, vss
+     - supply
+     - the only supply, 1.4 to 1.95 V
+   * - pre_n
+     - in
+     - bitline precharge and equalise, on while low
+   * - wl_en
+     - in
+     - row enable, delayed by four delay cells in the decoder
+   * - rd
+     - in
+     - read; with a code other than 000 it turns the wordline rail's header off
+   * - sae
+     - in
+     - sense amplifier enable, high to latch
+   * - wr_en
+     - in
+     - write driver enable
+   * - col_sel0, col_sel1
+     - in
+     - column select, col_sel0 picks the even column of each bit
+   * - a1 to a4
+     - in
+     - row address
+   * - d0 to d7
+     - in
+     - write data
+   * - code0 to code2
+     - in
+     - underdrive code, static, 011 by default
+   * - q0 to q7
+     - out
+     - sense amplifier outputs, high while sae is low
+
+sram_seq (rtl/sram_seq.sv) drives every input of sram_core except code[2:0].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - Port
+     - Dir
+     - Function
+   * - clk4
+     - in
+     - four times the access rate
+   * - rst_n
+     - in
+     - asynchronous reset, active low, held for at least two rising edges of clk4
+   * - cs, we
+     - in
+     - request and write enable, sampled at E0
+   * - addr[4:0]
+     - in
+     - word address; addr[0] selects the column, addr[4:1] the row
+   * - din[7:0]
+     - in
+     - write data, sampled at E0
+   * - q[7:0]
+     - in
+     - from sram_core
+   * - pre_n, wl_en, rd, sae, wr_en, col_sel[1:0], a[4:1], d[7:0]
+     - out
+     - to sram_core
+   * - dout[7:0]
+     - out
+     - read data, captured from q at E3
+   * - ready
+     - out
+     - high when cs will be taken at the next rising edge
+   * - valid
+     - out
+     - dout holds the data of the last read
+
+Timing
+------
+
+An idle sequencer takes cs at a rising clk4 edge at which ready is high, and that edge is E0. The
+next request can be taken at the fourth edge after it.
+
+===== ================================================== ==================================================
+Edge  Read                                               Write
+===== ================================================== ==================================================
+E0    a and col_sel set, pre_n, rd and wl_en high        a, col_sel and d set, pre_n stays low
+E1    wl_en low, sae high                                pre_n, wl_en and wr_en high
+E2                                                       wl_en low
+E3    dout captured from q, then sae, rd and pre_n low   wr_en and pre_n low
+===== ================================================== ==================================================
+
+The drawing below follows the edge table. The wordline inside the macro and q are sketched, not
+to scale.
+
+.. code-block:: text
+
+   Read
+                     E0        E1        E2        E3        E0
+   clk4            __|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____
+   a, col_sel      ==X=======================================X=========
+   pre_n, rd       __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+   wl_en           __|‾‾‾‾‾‾‾‾‾|_______________________________________
+   wl (inside)     ______|‾|___________________________________________
+   sae             ____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+   q (read of 0)   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   dout            ================================X===================
+
+   Write
+                     E0        E1        E2        E3        E0
+   clk4            __|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____
+   a, col_sel, d   ==X=======================================X=========
+   pre_n, wr_en    ____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+   wl_en           ____________|‾‾‾‾‾‾‾‾‾|_____________________________
+   wl (inside)     ________________|‾‾‾‾‾‾‾‾‾|_________________________
+
+A read wordline is closed by the replica row once the bitlines have split, about 0.6 ns after it
+opens at tt, so it does not follow wl_en down. A write keeps the whole wl_en window. The timing
+that the chip must hold is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Requirement
+     - Value
+   * - a, col_sel, pre_n and rd settled after wl_en at the macro pins (read window)
+     - within 0.149 ns (ff_hot, 1.95 V, 85 C, write_skew)
+   * - q valid after E0 (read access)
+     - 4.68 ns at worst, captured at E3, 7.5 ns after E0
+   * - rst_n low
+     - at least two rising edges of clk4
+
+The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
+slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
+VDD. It is 0.154 ns at ff_hot and -20 C, and 0.569 ns at ss_cold.
+
+Operating conditions
+--------------------
+
+The five corners of the sign-off configuration are below. A row can move supply or temperature
+from its corner's values, as the results table says.
+
+======== ======= ====== ====== ===============
+Corner   Process VDD    Temp   Wire R and C
+======== ======= ====== ====== ===============
+tt       tt      1.8 V  27 C   nominal
+ss_cold  ss      1.4 V  -20 C  high
+ff_hot   ff      1.95 V 85 C   low
+sf_cold  sf      1.4 V  -20 C  nominal
+fs_hot   fs      1.4 V  85 C   nominal
+======== ======= ====== ====== ===============
+
+Mismatch rows draw 30 samples a corner with a fixed seed. The column slice is drawn, and
+extracted rows simulate its extracted netlist with the schematic control, decoder and other
+columns as loads. Schematic rows use schematics with estimated wire loads.
+
+Results
+-------
+
+Every figure comes from `signoff run signoff/sram.toml` made by CI on a clean clone of commit
+00278c4 (SIGNOFF OPEN), except the model, sequencer and flow rows, which come from the later run
+of commit 09d292a. The other figures of the run of commit 09d292a equal those of commit 00278c4,
+and the plots below are drawn from its folder. slice_split comes from signoff/slice.toml in the
+run of commit 00278c4. The sign-off report marks every transistor row "on the schematic". The
+Netlist column here gives the netlist that each bench simulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 11 22 8 10 8 10
+
+   * - Row
+     - Figure
+     - Limit
+     - Corner and conditions
+     - Samples
+     - Netlist
+     - Run
+     - Status
+   * - pattern_typical
+     - 0 bit errors
+     - 0
+     - tt, 1.8 V
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - pattern_corners
+     - 0 bit errors
+     - 0
+     - five corners at 1.4 V
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - pattern_low_supply (stretch)
+     - 0 bit errors
+     - 0
+     - sf_cold and fs_hot at 1.3 V
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - read_access
+     - 4.68 ns
+     - at most 6 ns
+     - ss_cold, -20 C, 1.4 V
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - bitline_split
+     - 511 mV
+     - at least 0
+     - ss_cold
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - sa_offset_sigma (stretch)
+     - 124.2 mV
+     - at most 25 mV
+     - sf_cold, inputs at the extracted slice's common mode
+     - 30
+     - schematic
+     - 00278c4
+     - missed, open
+   * - split over offset sigma (goal)
+     - 4.12
+     - at least 6
+     - worst split over worst sigma
+     - 30
+     - extracted over schematic
+     - 00278c4
+     - missed, open
+   * - read_snm
+     - 333 mV
+     - at least 90 mV
+     - sf_cold, 85 C, 1.4 V, worst sample
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - snm_gain
+     - 36.3 mV
+     - at least 30 mV
+     - sf_cold, -20 C, 1.4 V, mean
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - write_margin
+     - 305 mV
+     - at least 120 mV
+     - fs_hot, -20 C, 1.4 V, worst sample
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - read_energy
+     - 4.15 pJ
+     - at most 3 pJ
+     - tt, 1.8 V, 27 C
+     - nominal
+     - schematic
+     - 00278c4
+     - missed, open
+   * - standby_leakage (stretch)
+     - 81.5 nA
+     - at most 500 nA
+     - ff_hot, 1.95 V, 85 C
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - half_select (own)
+     - 273 mV
+     - above 0
+     - sf_cold, 85 C, 1.4 V, worst sample
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - half_select_tail (own goal)
+     - 242 mV
+     - above 0
+     - mean less 4.5 sigma
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - unique_errors (own)
+     - 0 bit errors
+     - 0
+     - tt
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - code_split (own)
+     - 281 mV
+     - at least 72 mV
+     - code 111, ss_cold, 1.4 V
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - code_access (own)
+     - 4.69 ns
+     - at most 6 ns
+     - code 111, ss_cold, 1.4 V
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - split_hot_cold (own)
+     - 511 mV
+     - at least 240 mV
+     - ss_cold, -20 C, 1.4 V
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - weak_pass_split (own)
+     - 336 mV
+     - at least 72 mV
+     - ss_cold, pass gate 3 sigma weak
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - reset_overlap (own)
+     - 0.0066 VDD
+     - at most 0.1 VDD
+     - ff_hot
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - underdrive_level_011 (own)
+     - 0.783 to 0.825 VDD
+     - 0.79 to 0.82 VDD
+     - ff_hot low, cold corners high
+     - nominal
+     - schematic
+     - 00278c4
+     - missed, open
+   * - underdrive_monotonic (own)
+     - 1
+     - 1
+     - five corners
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - wordline_rise (own)
+     - 0.148 ns
+     - at most 0.4 ns
+     - code 011, sf_cold
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - wordline_rise_111 (own)
+     - 0.322 ns
+     - at most 0.4 ns
+     - code 111, sf_cold
+     - nominal
+     - schematic
+     - 00278c4
+     - met
+   * - write_skew (own)
+     - 0 bit errors
+     - 0
+     - five corners
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - late_read_errors (own)
+     - 0 bit errors
+     - 0
+     - ff_hot, 1.95 V, -20 and 85 C
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - late_read_split and late_read_split_high (own)
+     - 0.997 to 1.006 of on time
+     - 0.9 to 1.1
+     - ff_hot, 1.95 V
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - write_margin_fast_cold (own)
+     - 784 mV
+     - at least 120 mV
+     - ff, -20 C, 1.95 V, worst sample
+     - 30
+     - schematic
+     - 00278c4
+     - met
+   * - slice_split (slice.toml, own)
+     - 252 mV
+     - at least 72 mV
+     - ss_cold, the drawn slice alone
+     - nominal
+     - extracted
+     - 00278c4
+     - met
+   * - model_agreement
+     - 19.5%
+     - at most 15%
+     - ff_hot (2.4 to 9.4% elsewhere)
+     - nominal
+     - model against extracted
+     - 09d292a
+     - missed, open
+   * - sequencer_bench
+     - 0 failures
+     - 0
+     - untimed model, Icarus
+     - none
+     - RTL
+     - 09d292a
+     - met
+   * - sequencer_reset
+     - 0 unknown outputs
+     - 0
+     - Icarus
+     - none
+     - RTL
+     - 09d292a
+     - met
+   * - flow_setup_slack
+     - -2.14 ns
+     - at least 0
+     - slow Liberty corner, 5% derate
+     - none
+     - routed
+     - 09d292a
+     - missed, open
+   * - flow_hold_slack
+     - +0.161 ns
+     - at least 0
+     - fast Liberty corner, 5% derate
+     - none
+     - routed
+     - 09d292a
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     - routed sequencer
+     - none
+     - routed
+     - 09d292a
+     - met
+
+The open items and their reasons are in signoff/pending. The read energy, the code-011 level, the
+sense amplifier's offset on the extracted common mode and the sequencer's setup slack are the
+misses that bear on a user of the macro.
+
+.. figure:: datasheet_access.png
+
+   Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit 09d292a.
+
+.. figure:: datasheet_margins.png
+
+   Worst read SNM at code 011 and worst write margin against supply, five mismatch samples a point.
+   make datasheet-sweeps on commit 82d5f31 at tt, sf_cold and fs_hot, not a sign-off run. The
+   title's "dirty" is an uncommitted edit to the plot script, which no simulation reads.
+
+Both margins rise with the supply at every corner swept, so the 1.4 V rows bound them. The gain of
+code 011 over code 000 does not. At sf_cold and -20 C its mean over the same five samples is
+30.2 mV at 1.4 V and 21.5, 23.1 and 25.8 mV at 1.6, 1.8 and 1.95 V, while tt and fs_hot keep 67 to
+88 mV. snm_gain judges the gain at 1.4 V alone (36.3 mV over 30 samples), so no row bounds it at
+the higher supplies. The sweep did not run ss_cold or ff_hot.
+
+Underdrive codes
+----------------
+
+The code selects which of the three binary-weighted capacitors share the wordline rail's charge.
+Each step lowers the level by 0.013 to 0.021 VDD. The step from 000 to 001 is 0.11 to 0.16 VDD,
+because code 000 keeps the rail on the supply. The level is read as the driver turns off, so code
+000 reads 0.96 to 0.99 VDD.
+
+.. figure:: datasheet_wordline.png
+
+   Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
+   The band is the underdrive_level_011 limit. Sign-off run of commit 09d292a.
+
+What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
+with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
+from read_snm. Its rail feeds no replica row, so its wordline sits a little above the underdrive
+bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C, Runs at the crossings). The gain is over
+code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
+1.8 V, 27 C, sign-off run of commit 09d292a), and the other codes were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 16 13 12 13 13 13
+
+   * - Code
+     - Wordline, tt (VDD)
+     - Wordline, five corners (VDD)
+     - Read SNM, tt (mV)
+     - Gain, tt (mV)
+     - Gain, sf_cold (mV)
+     - Gain, fs_hot (mV)
+     - Read energy, tt
+   * - 000
+     - 0.966
+     - 0.956 to 0.986
+     - 377 / 340
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 3.96 pJ
+   * - 001
+     - 0.837
+     - 0.820 to 0.862
+     - 431 / 395
+     - 54 / 55
+     - 17 / 43
+     - 62 / 63
+     - not run
+   * - 010
+     - 0.819
+     - 0.802 to 0.842
+     - 440 / 405
+     - 63 / 65
+     - 23 / 51
+     - 72 / 73
+     - not run
+   * - 011
+     - 0.800
+     - 0.783 to 0.825
+     - 450 / 415
+     - 72 / 75
+     - 30 / 60
+     - 83 / 84
+     - 4.15 pJ
+   * - 100
+     - 0.785
+     - 0.767 to 0.811
+     - 457 / 423
+     - 80 / 83
+     - 36 / 67
+     - 91 / 93
+     - not run
+   * - 101
+     - 0.769
+     - 0.750 to 0.796
+     - 466 / 432
+     - 89 / 92
+     - 43 / 75
+     - 99 / 102
+     - not run
+   * - 110
+     - 0.754
+     - 0.736 to 0.776
+     - 473 / 440
+     - 96 / 100
+     - 49 / 82
+     - 106 / 110
+     - not run
+   * - 111
+     - 0.740
+     - 0.721 to 0.763
+     - 481 / 448
+     - 104 / 108
+     - 55 / 89
+     - 112 / 119
+     - not run
+
+SNM and gain are given at -20 / 85 C. Code 011 costs 0.19 pJ a read over code 000 (4.9%) and gains
+72 to 84 mV of mean read SNM at tt and fs_hot, but only 30 mV at sf_cold and -20 C. We have not
+traced why the gain is small at that corner. The lower
+wordline also slows the read, and code_split and code_access are worst at code 111 (281 mV and
+4.69 ns at ss_cold, 1.4 V).
+
+.. figure:: datasheet_snm_code.png
+
+   Mean read SNM against code at 1.4 V, five mismatch samples a point. make datasheet-sweeps on
+   commit 82d5f31 at tt, sf_cold and fs_hot, not a sign-off run.
+
+Read energy
+-----------
+
+Each block has its own supply in read_energy, at tt, 1.8 V and 27 C (sign-off run of commit
+09d292a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Energy a read
+     - Budget
+   * - Control buffers
+     - 0.91 pJ
+     - 0.6 pJ
+   * - Decoder and underdrive
+     - 1.59 pJ
+     - 0.65 pJ
+   * - Array
+     - 0.89 pJ
+     - 0.28 pJ
+   * - Bit slices
+     - 0.76 pJ
+     - 0.45 pJ
+   * - Total at code 011
+     - 4.15 pJ
+     - 2.0 pJ (limit 3 pJ)
+   * - Total at code 000
+     - 3.96 pJ
+     -
+
+The read wordline stays up about 0.6 ns at tt, so the bitlines and data lines swing about 1.6 V,
+and the decoder drives two rows a read, the selected one and the replica. Design failures (Read
+energy) gives the breakdown and the next step.
+
+.. figure:: datasheet_energy.png
+
+   Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
+   Sign-off run of commit 09d292a.
+
+Layout
+------
+
+The column slice is drawn (Column slice layout). The picture below comes from `make plots`.
+
+.. figure:: slice.png
+
+   The column slice, turned on its side, with the sense amplifier on the left.
+
+Stability and start-up
+----------------------
+
+No stability or start-up row applies to the macro, because it has no linear feedback amplifier
+and no self-biased block. We checked each block that has feedback:
+
+- The bitcell is a pair of cross-coupled inverters, and the sense amplifier is a cross-coupled
+  latch whose tail is switched by sae.
+- The row decoder holds the read pulse and rd_hold in two NAND latches, and sram_seq is flip-flops.
+
+Each of these loops has a loop gain above one at its metastable point and is meant to regenerate
+to a rail. The questions for them are which way they resolve and how far a disturbance must go to
+flip them, which read_snm, write_margin, half_select, sa_offset and the flow's timing answer. A
+regenerative loop has no operating point whose phase margin could be lost.
+
+Every bias point is set by a supply or a clocked node. Precharge holds the bitlines and data lines
+at VDD while pre_n is low, the sense amplifier draws current only while sae is high, and the
+header ties the wordline rail to VDD whenever rd is low. During a read the rail floats, and its
+level is set by the charge shared with the code's capacitors, which the header restores before
+the next read. There is no current mirror, reference or bias loop that could rest at zero
+current. At power-up the cells hold unknown data until written, and the decoder's latches settle
+once reset has brought wl_en and rd low.

@@ -35,6 +35,8 @@ are minimum delay cells.
 Design notes are in doc/: the design review table (doc/design_review.rst), the design failures
 met so far (doc/failures.rst), the runs at the crossings of the ranges (doc/crossings.rst) and
 the drawn column slice (doc/layout.rst) and the timed model (doc/model.rst).
+The datasheet (doc/datasheet.rst) gives the pins, the timing, the results and what each
+underdrive code costs.
 
 Sources
 -------
@@ -206,13 +208,15 @@ Running
 
 The project needs ngspice with XSPICE and d_cosim for Icarus, xschem, Icarus Verilog, Magic,
 Python 3 with numpy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
-command (KLayout too, for the layout pictures). Only
+command (KLayout too, for the layout pictures, and matplotlib for the datasheet plots). Only
 a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in signoff/pending.
 
 ```
 make             # netlists, cosimulation, generated files and the layout, then the pattern bench at tt
 make plots       # doc/slice.png and doc/sense_amp.png from the layout
+make datasheet-sweeps                   # read_snm and write_margin against supply and code, 5 samples
+make datasheet-plots DATASHEET_RUN=DIR  # doc/datasheet_*.png from a sign-off run's spec folder
 make test        # unit tests, then signoff run on every configuration in signoff/, then the open items
 make alias-copy  # copy with the predecoder's a2 wired to a1: pattern and read_energy at tt
 make leg-skew    # copies with the leg enables 100 ps early and late: underdrive at every corner
@@ -222,6 +226,10 @@ The last two build patched copies of the tree in build/copies from the patches i
 and are not part of `make test`. Each stops with an error when its patch does not apply or a run
 measures nothing, and alias-copy also stops when unique_errors stays at 0. doc/design_review.rst
 (R6 and R8) gives their results.
+
+The datasheet sweeps run tt, sf_cold and fs_hot on two cores in about half an hour, outside
+`make test`, into build/sweeps, where datasheet-plots reads them. DATASHEET_NAME names the
+sign-off run in the plot titles (by default the folder's name).
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/sram.toml BENCH --corner tt`.

@@ -91,7 +91,7 @@ leg-skew: build
 	$(PYTHON) scripts/copies.py leg-skew
 
 # DATASHEET
-# The sweeps are not sign-off runs. Five mismatch samples a point keep them to about half an hour
+# The sweeps are not sign-off runs. Five mismatch samples a point keep them to about 40 minutes
 # on two cores, so their worst case is milder than that of the 30-sample rows.
 # Rows judged away from their own supply or code can miss (snm_gain below code 011), so signoff's
 # exit 1 is accepted. A run that printed no figure still stops datasheet-plots.

@@ -227,7 +227,7 @@ and are not part of `make test`. Each stops with an error when its patch does no
 measures nothing, and alias-copy also stops when unique_errors stays at 0. doc/design_review.rst
 (R6 and R8) gives their results.
 
-The datasheet sweeps run tt, sf_cold and fs_hot on two cores in about half an hour, outside
+The datasheet sweeps run tt, sf_cold and fs_hot on two cores in about 40 minutes, outside
 `make test`, into build/sweeps, where datasheet-plots reads them. DATASHEET_NAME names the
 sign-off run in the plot titles (by default the folder's name).
 

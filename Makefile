@@ -14,7 +14,7 @@ RECORDS := $(BUILD)/records
 RECORD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 TRAFFIC := 20000
 
-.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew march traffic clean
+.PHONY: all build netlists cosim generated layout plots pattern unit test signoff alias-copy leg-skew march traffic datasheet-sweeps datasheet-plots clean
 
 all: build pattern
 
@@ -97,7 +97,7 @@ leg-skew: build
 # March C- and random traffic on the timed model, too long for CI. Each corner's parameters come
 # from its own model_fit run, tagged with the commit it ran on. A run's counts go into
 # build/records/TEST.txt, and the target fails after the table when any testbench failed.
-# signoff sim also exits non-zero when model_agreement misses, as it does at ff_hot, so a fit
+# signoff sim also exits non-zero when model_agreement misses, so a fit
 # counts as run when its log ends with the last figure that model/fit.py prints.
 $(RECORDS)/%/params.txt: model/fit.py model/fit_tb.sv model/sram_model.sv $(RTL) | build
 	-signoff sim signoff/sram.toml model_fit --corner $* -j 1 --out $(RECORDS)/$*
@@ -136,6 +136,28 @@ march: $(RECORD_CORNERS:%=$(RECORDS)/%/params.txt) $(RECORDS)/records.vvp
 
 traffic: $(RECORD_CORNERS:%=$(RECORDS)/%/params.txt) $(RECORDS)/records.vvp
 	$(call records,traffic,untimed $(RECORD_CORNERS),3,+traffic=$(TRAFFIC) +seed=1)
+
+# DATASHEET
+# The sweeps are not sign-off runs. Five mismatch samples a point keep them to about 40 minutes
+# on two cores, so their worst case is milder than that of the 30-sample rows.
+# Rows judged away from their own supply or code can miss (snm_gain below code 011), so signoff's
+# exit 1 is accepted. A run that printed no figure still stops datasheet-plots.
+SWEEPS ?= $(BUILD)/sweeps
+SWEEP_CORNERS ?= tt,sf_cold,fs_hot
+SWEEP_SAMPLES ?= 5
+SWEEP_NAME = make datasheet-sweeps on commit $$(git describe --always --dirty), $(SWEEP_CORNERS)
+DATASHEET_RUN ?=
+DATASHEET_NAME ?=
+
+datasheet-sweeps: build
+	signoff sim signoff/sram.toml read_snm write_margin --corner $(SWEEP_CORNERS) --at vdd=1.4,1.6,1.8,1.95 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/supply; test $$? -le 1
+	echo "$(SWEEP_NAME)" > $(SWEEPS)/supply/run.txt
+	signoff sim signoff/sram.toml read_snm --corner $(SWEEP_CORNERS) --at code2=0,1 --at code1=0,1 --at code0=0,1 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/codes; test $$? -le 1
+	echo "$(SWEEP_NAME)" > $(SWEEPS)/codes/run.txt
+
+datasheet-plots:
+	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the spec folder of a sign-off run"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUN) --sweeps $(SWEEPS) --out doc $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")
 
 clean:
 	rm -rf $(BUILD)

@@ -24,15 +24,6 @@ xdut vdd vss pre_n wl_en rd sae wr_en col_sel0 col_sel1 a1 a2 a3 a4 d0 d1 d2 d3 
 .save i(vdd)
 .tran 0.2n 1300n
 
-* TIME STEP
-* The bridges make ngspice lower trtol from 7 to 1 for the whole circuit. This deck is judged on
-* bit errors alone, so it takes the default of 7 back, which halves its time steps. At tt the
-* access energy it prints then moved by 1.3% at 1.8 V and 6.4% at 1.4 V, and the capture margin
-* by 2% and 7%, so read_energy, which keeps trtol at 1, gives the macro's energy.
-.control
-set xtrtol=7
-.endc
-
 * The 128 accesses run from 11.25 ns to 1291.25 ns.
 .meas tran pattern_charge integ i(vdd) from=11.25n to=1291.25n
 .meas tran access_energy_pj param='-pattern_charge*vdd/128*1e12'

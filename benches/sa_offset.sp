@@ -60,16 +60,18 @@ let count = 0
 * q is read 4 ns after sae. Near the offset the latch resolves slowly at 1.4 V, and a read at 2 ns
 * biased the figure by about 2 mV at ss_cold. At sf_cold the inputs sit 0.68 V below VDD and
 * single samples reach 200 mV, so the bracket is +-500 mV.
+* Steps are held to 20 ps. Against 5 ps steps the offset moved by under 0.1 mV in one sample at
+* each of tt, ss_cold, ff_hot and sf_cold.
 alterparam dv = $&lo
 reset
-tran 5p 8.6n
+tran 5p 8.6n 0 20p
 let last = length(v(q)) - 1
 let qlo = v(q)[last]
 let vhalf = 0.5 * v(vdd)[last]
 destroy all
 alterparam dv = $&hi
 reset
-tran 5p 8.6n
+tran 5p 8.6n 0 20p
 let last = length(v(q)) - 1
 let qhi = v(q)[last]
 destroy all
@@ -83,7 +85,7 @@ while count < 16
   let mid = 0.5 * (lo + hi)
   alterparam dv = $&mid
   reset
-  tran 5p 8.6n
+  tran 5p 8.6n 0 20p
   let last = length(v(q)) - 1
   let qmid = v(q)[last]
   destroy all

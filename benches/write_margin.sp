@@ -23,6 +23,8 @@ Cwl wl vss 13f $ 64 um of metal1 along the row
 * BITLINE SWEEP
 * The side that holds 1 falls from VDD to 0 over one ramp, the other stays at VDD. Halving the rate
 * of the 80 ns ramp raises the margin by under 10 mV, so the figure is close to static and errs low.
+* Steps are held to 50 ps, 0.9 mV of bitline at 1.4 V. Against 20 ps steps the margin moved by
+* under 0.5 mV at 1.4 V and fell by 6 mV at ff, -20 C and 1.95 V (four mismatch samples).
 Vbl bl_in 0 pwl(0 {vdd} 2n {vdd} {2n + ramp} {vdd*side})
 Rbl bl_in bl0 2k
 Vblb blb_in 0 pwl(0 {vdd} 2n {vdd} {2n + ramp} {vdd*(1 - side)})
@@ -131,7 +133,7 @@ Cblb15 blb15 vss 12f $ 32 um of metal2 and 15 idle cells' drains
 
 .control
 * WRITE 0 INTO Q
-tran 20p 83n
+tran 20p 83n 0 50p
 meas tran wl_write find v(wl) at=2n
 meas tran held_q find v(xcell.q) at=2n
 meas tran margin0 find v(bl0) when v(xcell.q)=v(xcell.qb) fall=1
@@ -142,7 +144,7 @@ set supply = $&wl_write
 * WRITE 1 INTO Q
 alterparam side=1
 reset
-tran 20p 83n
+tran 20p 83n 0 50p
 meas tran held_qb find v(xcell.qb) at=2n
 meas tran margin1 find v(blb0) when v(xcell.qb)=v(xcell.q) fall=1
 

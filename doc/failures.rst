@@ -268,7 +268,7 @@ Sign-off run over 60 minutes
 ----------------------------
 
 The whole `.ci/run` took 63.2 minutes on 8 cores (commit 09d292a) and 62 minutes on the landing of
-commit 8f6c443, against 60. Two causes were found in the deck logs.
+commit 8f6c443, against 60. The deck logs showed where the time went.
 
 - Each cell's start state was two .ic lines, on q and qb. ngspice clears the matrix row of every
   .ic node over every circuit node at each iteration of the transient's operating point, and the
@@ -276,8 +276,12 @@ commit 8f6c443, against 60. Two causes were found in the deck logs.
   about 28 s of every slice and macro run. The start states now set q alone, and the decks start
   with gmin stepping (noopiter). The slice deck's operating point fell from 34 to 13 s at tt, and
   every figure of code_sweep, slice_read and write_skew at tt stayed within 0.1%.
-- The bridges to the sequencer make ngspice lower trtol from 7 to 1 for the whole circuit, so the
-  macro pattern deck took 17,600 time steps, a quarter of them rejected. The pattern is judged on
-  bit errors alone, so its deck sets trtol back to the default of 7 and takes about 8,000 steps
-  with 0 errors. The analog benches keep trtol at 1, because at 7 their splits and energies moved
-  by up to 10% (slice_read at tt: the split at sae by 3.6%, read_energy by 3.1%).
+- Fixed steps finer than the signal needs: write_margin swept its bitline over 80 ns in steps of
+  at most 20 ps, and sa_offset held 5 ps over each 8.6 ns bisection run. They now allow 50 ps and
+  20 ps. The write margin moved by under 0.5 mV at 1.4 V and fell by 6 mV at ff, 1.95 V and -20 C,
+  and the offset moved by under 0.1 mV (one sample at each of four corners). underdrive keeps its
+  10 ps, because at 25 ps its rise times moved by 10%.
+- One attempt did not hold. The bridges to the sequencer make ngspice lower trtol from 7 to 1 for
+  the whole circuit, so the macro pattern deck takes 17,600 time steps, a quarter of them
+  rejected. With trtol back at 7 the deck took about 8,000 steps and still passed at tt, but at
+  sf_cold and 1.3 V it read 464 bit errors where trtol 1 reads none, so every deck keeps trtol at 1.

@@ -212,6 +212,24 @@ Open points
   run (1069 mV at ss_cold and code 011), which is larger than the extracted slice's split at sae
   (511 mV in code_sweep at the same corner).
 
+Planted fault
+-------------
+
+wordline_pullup_width (tests/faults/wordline_pullup_width.patch) puts the wordline driver's
+pull-up back to the 12 um of an earlier cut. The row decoder is schematic in model_fit as in every
+bench, so the fault moves the model's parameters: at sf_cold row7 rises from 1.597 to 1.653 ns and
+rate3 falls from 1276 to 1163 mV/ns (model_fit on a patched copy of the tree). In that run the
+slice's common mode at sae moved, the offset bound rose to 342 mV and the model refused code 011,
+so model_fit stopped without an access time. A stop is no catch, and the extracted slice's
+reference run slows with the same decoder, so the fault is held by wordline_rise_111 instead,
+which reads 0.637 ns at sf_cold against 0.4 ns (underdrive on the same copy). Three
+faults tried before it were caught by no row that was run: a unit capacitor of the underdrive bank
+at 10 um (weak_pass_split 205 mV at ss_cold against 72 mV), the replica detector on the predecode
+line (334 mV), and a latch tail of L=1.5 in the sense amplifier schematic (model_agreement 4.0% at
+ss_cold). A latch pair of L=3 in the schematic slowed the amplifier alone from 0.17 to 0.80 ns at
+a 400 mV split, but the model reads q at a split of over 1 V, where the slow latch still resolves
+in about 0.15 ns, so it was not carried further.
+
 Records
 -------
 

@@ -33,8 +33,8 @@ are minimum delay cells.
 ```
 
 Design notes are in doc/: the design review table (doc/design_review.rst), the design failures
-met so far (doc/failures.rst), the runs at the crossings of the ranges (doc/crossings.rst) and
-the drawn column slice (doc/layout.rst) and the timed model (doc/model.rst).
+met so far (doc/failures.rst), the runs at the crossings of the ranges (doc/crossings.rst), the drawn column slice
+(doc/layout.rst) and the timed model (doc/model.rst).
 The datasheet (doc/datasheet.rst) gives the pins, the timing, the results and what each
 underdrive code costs.
 
@@ -47,11 +47,11 @@ Sources
 | spice/ | The levels above the leaves: column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
 | layout/ | slice.tcl, the Magic script that draws the column slice and each of its cells |
 | rtl/ | sram_seq, the access sequencer |
-| model/ | sram_model, the timed SystemVerilog model of the macro, and model_fit (fit.py with its testbench), which sets its parameters from block runs |
+| model/ | sram_model, the timed SystemVerilog model of the macro, model_fit (fit.py with its testbench), which sets its parameters from block runs, and the March C- and random-traffic testbench (records_tb.sv) |
 | flow/ | The sequencer through the kit's OpenROAD flow at its slow and fast corners (run.sh, config.mk, the SDC and two hook scripts) |
 | benches/ | ngspice decks, one a bench, and the cosimulated request generator and checker (sram_bench.sv) |
 | measure/ | Measurement code that the benches call (the butterfly's largest square) |
-| scripts/ | The array generator, the patched-copy runner, the layout pictures (layout_png.py) and the slice's wire capacitance per net (slice_caps.py) |
+| scripts/ | The array generator, the patched-copy runner, the layout pictures (layout_png.py), the slice's wire capacitance per net (slice_caps.py) and the datasheet plots (datasheet_plots.py) |
 | signoff/ | The sign-off configurations (sram.toml for the macro, slice.toml for the drawn slice alone), the locked limits, and the open items |
 | tests/ | Unit tests of the measurement and checker code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
@@ -224,7 +224,7 @@ make march       # model_fit at the five corners, then March C- on the timed mod
 make traffic     # the same fits, then 20,000 random accesses on the timed model at code 011
 ```
 
-The last two build patched copies of the tree in build/copies from the patches in tests/cases/,
+alias-copy and leg-skew build patched copies of the tree in build/copies from the patches in tests/cases/,
 and are not part of `make test`. Each stops with an error when its patch does not apply or a run
 measures nothing, and alias-copy also stops when unique_errors stays at 0. doc/design_review.rst
 (R6 and R8) gives their results.

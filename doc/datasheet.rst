@@ -205,11 +205,9 @@ columns as loads. Schematic rows use schematics with estimated wire loads.
 Results
 -------
 
-Every figure comes from `signoff run signoff/sram.toml` made by CI on a clean clone of commit
-00278c4 (SIGNOFF OPEN), except the model, sequencer and flow rows, which come from the later run
-of commit 09d292a. The other figures of the run of commit 09d292a equal those of commit 00278c4,
-and the plots below are drawn from its folder. slice_split comes from signoff/slice.toml in the
-run of commit 00278c4. The sign-off report marks every transistor row "on the schematic". The
+Every figure comes from one run of .ci/run on a clean clone of commit fa345d2: `signoff run
+signoff/sram.toml` (SIGNOFF OPEN) and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF
+PASS). The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off report marks every transistor row "on the schematic". The
 Netlist column here gives the netlist that each bench simulates.
 
 .. list-table::
@@ -230,7 +228,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt, 1.8 V
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - pattern_corners
      - 0 bit errors
@@ -238,7 +236,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners at 1.4 V
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - pattern_low_supply (stretch)
      - 0 bit errors
@@ -246,7 +244,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold and fs_hot at 1.3 V
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - read_access
      - 4.68 ns
@@ -254,15 +252,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - bitline_split
-     - 511 mV
+     - 510 mV
      - at least 0
      - ss_cold
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - sa_offset_sigma (stretch)
      - 124.2 mV
@@ -270,15 +268,15 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, inputs at the extracted slice's common mode
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - missed, open
    * - split over offset sigma (goal)
-     - 4.12
+     - 4.10
      - at least 6
      - worst split over worst sigma
      - 30
      - extracted over schematic
-     - 00278c4
+     - fa345d2
      - missed, open
    * - read_snm
      - 333 mV
@@ -286,7 +284,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - snm_gain
      - 36.3 mV
@@ -294,7 +292,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, -20 C, 1.4 V, mean
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - write_margin
      - 305 mV
@@ -302,7 +300,7 @@ Netlist column here gives the netlist that each bench simulates.
      - fs_hot, -20 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - read_energy
      - 4.15 pJ
@@ -310,7 +308,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt, 1.8 V, 27 C
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - missed, open
    * - standby_leakage (stretch)
      - 81.5 nA
@@ -318,7 +316,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V, 85 C
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - half_select (own)
      - 273 mV
@@ -326,7 +324,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - half_select_tail (own goal)
      - 242 mV
@@ -334,7 +332,7 @@ Netlist column here gives the netlist that each bench simulates.
      - mean less 4.5 sigma
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - unique_errors (own)
      - 0 bit errors
@@ -342,7 +340,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - code_split (own)
      - 281 mV
@@ -350,7 +348,7 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - code_access (own)
      - 4.69 ns
@@ -358,15 +356,15 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - split_hot_cold (own)
-     - 511 mV
+     - 510 mV
      - at least 240 mV
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - weak_pass_split (own)
      - 336 mV
@@ -374,7 +372,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, pass gate 3 sigma weak
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - reset_overlap (own)
      - 0.0066 VDD
@@ -382,7 +380,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - underdrive_level_011 (own)
      - 0.783 to 0.825 VDD
@@ -390,7 +388,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot low, cold corners high
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - missed, open
    * - underdrive_monotonic (own)
      - 1
@@ -398,7 +396,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - wordline_rise (own)
      - 0.148 ns
@@ -406,7 +404,7 @@ Netlist column here gives the netlist that each bench simulates.
      - code 011, sf_cold
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - wordline_rise_111 (own)
      - 0.322 ns
@@ -414,7 +412,7 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, sf_cold
      - nominal
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - write_skew (own)
      - 0 bit errors
@@ -422,7 +420,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - late_read_errors (own)
      - 0 bit errors
@@ -430,7 +428,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V, -20 and 85 C
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - late_read_split and late_read_split_high (own)
      - 0.997 to 1.006 of on time
@@ -438,15 +436,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - write_margin_fast_cold (own)
-     - 784 mV
+     - 772 mV
      - at least 120 mV
      - ff, -20 C, 1.95 V, worst sample
      - 30
      - schematic
-     - 00278c4
+     - fa345d2
      - met
    * - slice_split (slice.toml, own)
      - 252 mV
@@ -454,23 +452,23 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, the drawn slice alone
      - nominal
      - extracted
-     - 00278c4
+     - fa345d2
      - met
    * - model_agreement
-     - 19.5%
+     - 9.3%
      - at most 15%
-     - ff_hot (2.4 to 9.4% elsewhere)
+     - fs_hot (1.9 to 6.6% elsewhere)
      - nominal
      - model against extracted
-     - 09d292a
-     - missed, open
+     - fa345d2
+     - met
    * - sequencer_bench
      - 0 failures
      - 0
      - untimed model, Icarus
      - none
      - RTL
-     - 09d292a
+     - fa345d2
      - met
    * - sequencer_reset
      - 0 unknown outputs
@@ -478,7 +476,7 @@ Netlist column here gives the netlist that each bench simulates.
      - Icarus
      - none
      - RTL
-     - 09d292a
+     - fa345d2
      - met
    * - flow_setup_slack
      - -2.14 ns
@@ -486,7 +484,7 @@ Netlist column here gives the netlist that each bench simulates.
      - slow Liberty corner, 5% derate
      - none
      - routed
-     - 09d292a
+     - fa345d2
      - missed, open
    * - flow_hold_slack
      - +0.161 ns
@@ -494,7 +492,7 @@ Netlist column here gives the netlist that each bench simulates.
      - fast Liberty corner, 5% derate
      - none
      - routed
-     - 09d292a
+     - fa345d2
      - met
    * - flow_violations
      - 0
@@ -502,7 +500,7 @@ Netlist column here gives the netlist that each bench simulates.
      - routed sequencer
      - none
      - routed
-     - 09d292a
+     - fa345d2
      - met
 
 The open items and their reasons are in signoff/pending. The read energy, the code-011 level, the
@@ -512,7 +510,7 @@ misses that bear on a user of the macro.
 .. figure:: datasheet_access.png
 
    Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
-   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit 09d292a.
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit fa345d2.
 
 .. figure:: datasheet_margins.png
 
@@ -537,14 +535,14 @@ because code 000 keeps the rail on the supply. The level is read as the driver t
 .. figure:: datasheet_wordline.png
 
    Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
-   The band is the underdrive_level_011 limit. Sign-off run of commit 09d292a.
+   The band is the underdrive_level_011 limit. Sign-off run of commit fa345d2.
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
 with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
 from read_snm. Its rail feeds no replica row, so its wordline sits a little above the underdrive
 bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C, Runs at the crossings). The gain is over
 code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
-1.8 V, 27 C, sign-off run of commit 09d292a), and the other codes were not run.
+1.8 V, 27 C, sign-off run of commit fa345d2), and the other codes were not run.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +636,7 @@ Read energy
 -----------
 
 Each block has its own supply in read_energy, at tt, 1.8 V and 27 C (sign-off run of commit
-09d292a).
+fa345d2).
 
 .. list-table::
    :header-rows: 1
@@ -673,7 +671,7 @@ energy) gives the breakdown and the next step.
 .. figure:: datasheet_energy.png
 
    Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
-   Sign-off run of commit 09d292a.
+   Sign-off run of commit fa345d2.
 
 Layout
 ------

@@ -298,3 +298,9 @@ commit 8f6c443, against 60. The deck logs showed where the time went.
   read_snm samples, about 580 s on the four workers that a fault gets. It is now caught by
   underdrive_monotonic on five underdrive runs: at tt the level at code 000 falls to 0.52 VDD
   while the other codes stay at 0.92 to 0.95 VDD.
+
+With these changes the whole `.ci/run` took 35.8 minutes on a clean clone of commit fa345d2, and
+the four faults 108 s of it. Against the sign-off run of commit 00278c4, the smallest extracted
+split moved from 511 to 509.6 mV (so the split goal from 4.12 to 4.10) and write_margin_fast_cold
+from 784 to 772 mV, worst of 30 samples, after the write margin sweep moved to 50 ps steps. No other row's worst figure moved by
+more than 0.5%.

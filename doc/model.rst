@@ -200,7 +200,8 @@ figures at code 011 move only at ff_hot.
      - 158 s
 
 The turn adds only measures to the row run, so model_fit's CPU time per corner stays near 200 s
-(199 s at ff_hot before the change).
+(199 s at ff_hot before the change). The sign-off run of commit fa345d2 read the same errors
+(2.4, 6.6, 1.9, 6.1 and 9.3%), with about 146 s a corner on the lighter slice loads.
 
 Open points
 -----------
@@ -378,3 +379,11 @@ the fast corner (+0.046 ns); one SDC serves both corners, so the slow corner is 
 0.149 ns and misses by 0.31 ns, where write_skew measures 0.569 ns at ss_cold. The flow's power
 report gives 32.7 pJ an access at the fast corner, with the activity set in flow/figures.tcl and
 no simulated activity behind it, so that figure is an estimate.
+
+In the sign-off run of commit fa345d2 (-2.14 ns) the worst path runs from busy to the D input of
+pre_n_copy. busy's reset flop takes 1.57 ns from clock to q, two placement buffers 1.08 ns, a
+nand4bb 0.92 ns and an o211ai 0.60 ns, and the capturing flop needs 0.34 ns of setup. Clock to q,
+setup and the 0.05 ns uncertainty alone take 1.96 ns of the 2.5 ns period, which leaves 0.54 ns,
+less than one loaded gate at this corner (0.6 to 0.9 ns above). Every request path must go
+through at least one gate from busy and one from cs, so we do not expect any arrangement of this
+logic to reach zero slack at ss, -40 C and 1.40 V with clk4 at 400 MHz.

@@ -200,6 +200,19 @@ Notes on the same run:
   the macro's 4.15 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that the sign-off run applies to a copy of the tree. In the
+run of commit fa345d2 every one failed its row, and the same rows pass without it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| write_wordline_at_e0 | sram_seq raises wl_en at E0 in a write, an edge early | sequencer_bench |
+| header_gate_polarity | the underdrive header takes its gate from the node before its driver | underdrive_monotonic |
+| wordline_pullup_width | the wordline driver's pull-up back at 12 um, which moves the model's row delay | wordline_rise_111 |
+| equaliser_contact (slice.toml) | the precharge equaliser loses its contact on the blb side | LVS of the drawn slice |
+
 Running
 -------
 

@@ -292,12 +292,14 @@ commit 8f6c443, against 60. The deck logs showed where the time went.
   the same way. No write driver reaches columns 2 to 15, so their cells keep their start state,
   and the columns that share a precharge line and data are alike. They are now four groups with m
   (scripts/gen_array.py). At tt, slice_read fell from 330 to 131 s of CPU, write_skew from 710 to
-  382 s and code_sweep from 552 to 254 s. Most figures stayed the same to five digits and none moved
+  382 s and code_sweep from 552 to 254 s. These figures come from `signoff sim` at tt on commit
+  b4ebaa8 and on the change that became commit fa345d2. Most figures stayed the same to five digits and none moved
   by more than 0.3% (split_ratio_pre_n of write_skew, 0.9961 to 0.9986).
 - The header fault (header_gate_polarity) was caught by snm_gain, so its check reran the 300
   read_snm samples, about 580 s on the four workers that a fault gets. It is now caught by
   underdrive_monotonic on five underdrive runs: at tt the level at code 000 falls to 0.52 VDD
-  while the other codes stay at 0.92 to 0.95 VDD.
+  while the other codes stay at 0.92 to 0.95 VDD (`signoff sim` on a patched copy of commit
+  b4ebaa8 with the m=16 underdrive deck).
 
 With these changes the whole `.ci/run` took 35.8 minutes on a clean clone of commit fa345d2, and
 the four faults 108 s of it. Against the sign-off run of commit 00278c4, the smallest extracted

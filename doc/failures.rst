@@ -285,21 +285,21 @@ commit 8f6c443, against 60. The deck logs showed where the time went.
   the whole circuit, so the macro pattern deck takes 17,600 time steps, a quarter of them
   rejected. With trtol back at 7 the deck took about 8,000 steps and still passed at tt, but at
   sf_cold and 1.3 V it read 464 bit errors where trtol 1 reads none, so every deck keeps trtol at 1.
-- Loads placed cell by cell where they are alike node for node. The underdrive deck loaded its
-  sixteen wordlines with 256 cells, and the sixteen cells of a row share every node, so one
-  instance with m=16 now stands for them. The run at tt fell from 265 to 46 s, and every figure
-  that a row reads stayed the same to four digits. The slice decks placed the fifteen load columns
-  the same way. No write driver reaches columns 2 to 15, so their cells keep their start state,
-  and the columns that share a precharge line and data are alike. They are now four groups with m
-  (scripts/gen_array.py). At tt, slice_read fell from 330 to 131 s of CPU, write_skew from 710 to
-  382 s and code_sweep from 552 to 254 s. These figures come from `signoff sim` at tt on commit
-  b4ebaa8 and on the change that became commit fa345d2. Most figures stayed the same to five digits and none moved
-  by more than 0.3% (split_ratio_pre_n of write_skew, 0.9961 to 0.9986).
+- Loads placed once with m, withdrawn. The underdrive deck's sixteen cells a row and the slice
+  decks' like load columns were each placed once with m (commit fa345d2). At tt that cut
+  underdrive from 265 to 46 s of CPU, slice_read from 330 to 131 s, write_skew from 710 to 382 s
+  and code_sweep from 552 to 254 s, with no figure moving by more than 0.3% (`signoff sim` at tt
+  on commit b4ebaa8 and on the change that became commit fa345d2). The specification's rule on
+  netlists puts no m= on a subcircuit of the project's own, because ngspice can drop it without a
+  word; nested subcircuits already showed the fault here ("Mismatch: 0 formal but 1 actual
+  params" when m was passed to a column subcircuit). The decks place every cell again, one
+  instance each, and the run time is back.
 - The header fault (header_gate_polarity) was caught by snm_gain, so its check reran the 300
   read_snm samples, about 580 s on the four workers that a fault gets. It is now caught by
   underdrive_monotonic on five underdrive runs: at tt the level at code 000 falls to 0.52 VDD
   while the other codes stay at 0.92 to 0.95 VDD (`signoff sim` on a patched copy of commit
-  b4ebaa8 with the m=16 underdrive deck).
+  b4ebaa8 with the m=16 underdrive deck; the cell-by-cell deck is judged in the fault check of
+  the sign-off run).
 
 With these changes the whole `.ci/run` took 35.8 minutes on a clean clone of commit fa345d2, and
 the four faults 108 s of it. Against the sign-off run of commit 00278c4, the smallest extracted

@@ -88,9 +88,7 @@ equaliser's contact on the blb side, and LVS catches it.
 
 In signoff/sram.toml the slice has its layout key, so slice_read, code_sweep and write_skew
 simulate the extracted slice with the schematic control, decoder and drivers and the other fifteen
-columns as loads. No write driver reaches columns 2 to 15, so they keep their start state, and the
-loads place them as four groups of like columns (same precharge line, same data), each one set of
-cells with m. weak_pass stays on the schematic column, because the extracted devices lose the
+columns as loads, every cell placed on its own. weak_pass stays on the schematic column, because the extracted devices lose the
 names that its shift of the pass gate's threshold needs.
 
 Wire loads

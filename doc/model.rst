@@ -387,3 +387,13 @@ setup and the 0.05 ns uncertainty alone take 1.96 ns of the 2.5 ns period, which
 less than one loaded gate at this corner (0.6 to 0.9 ns above). Every request path must go
 through at least one gate from busy and one from cs, so we do not expect any arrangement of this
 logic to reach zero slack at ss, -40 C and 1.40 V with clk4 at 400 MHz.
+
+The same report bounds what is left. The capture edge reaches the line flops at 3.64 ns and
+leaves 3.30 ns as the latest arrival after uncertainty and setup, while the launch edge reaches
+busy at 1.25 ns, so clock to q and all logic must fit in 2.05 ns. Lightly loaded flops there take
+1.44 to 1.63 ns from clock to q, and single gates 0.55 to 1.11 ns, so a path holds at most one
+gate. A line flop must choose between the request and its own value, a mux, and the choice needs
+busy and cs, a second gate. Letting the lines follow the request in every idle cycle would drop
+cs from the choice, but it changes what a, col_sel and d do between accesses, and the first edge
+of a reset must still hold them against the wordline that the decoder keeps up, which brings
+rst_n back into the choice. That variant was not built.

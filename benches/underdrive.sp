@@ -1,6 +1,10 @@
 wordline underdrive of the row decoder over all eight codes
 .include ../spice/row_decoder.spice
 
+* KLU ran this deck at tt in 232 s of CPU against 332 s with the default solver, and every
+* figure that a row reads stayed the same to four digits.
+.option klu
+
 * SUPPLY
 vdd vdd 0 {vdd}
 

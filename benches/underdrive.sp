@@ -1,9 +1,10 @@
 wordline underdrive of the row decoder over all eight codes
 .include ../spice/row_decoder.spice
 
-* KLU ran this deck at tt in 232 s of CPU against 332 s with the default solver, and every
-* figure that a row reads stayed the same to four digits.
-.option klu
+* KLU ran this deck, then with 256 load cells, at tt in 232 s of CPU against 332 s with the default
+* solver, and every figure that a row reads stayed the same to four digits. noopiter starts the
+* operating point with gmin stepping, as in the slice decks, because of the cells' start states.
+.option klu noopiter
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -35,160 +36,10 @@ rc2 code2_src code2 2k
 xdec a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * WORDLINE LOADS
-* Sixteen cells a row with their bitlines held at VDD, and the wordline wire.
-xcell0_0 vdd vdd wl0 vdd 0 bitcell
-xcell0_1 vdd vdd wl0 vdd 0 bitcell
-xcell0_2 vdd vdd wl0 vdd 0 bitcell
-xcell0_3 vdd vdd wl0 vdd 0 bitcell
-xcell0_4 vdd vdd wl0 vdd 0 bitcell
-xcell0_5 vdd vdd wl0 vdd 0 bitcell
-xcell0_6 vdd vdd wl0 vdd 0 bitcell
-xcell0_7 vdd vdd wl0 vdd 0 bitcell
-xcell0_8 vdd vdd wl0 vdd 0 bitcell
-xcell0_9 vdd vdd wl0 vdd 0 bitcell
-xcell0_10 vdd vdd wl0 vdd 0 bitcell
-xcell0_11 vdd vdd wl0 vdd 0 bitcell
-xcell0_12 vdd vdd wl0 vdd 0 bitcell
-xcell0_13 vdd vdd wl0 vdd 0 bitcell
-xcell0_14 vdd vdd wl0 vdd 0 bitcell
-xcell0_15 vdd vdd wl0 vdd 0 bitcell
-cwl0 wl0 0 6f $ wordline wire, 32 um
-xcell1_0 vdd vdd wl1 vdd 0 bitcell
-xcell1_1 vdd vdd wl1 vdd 0 bitcell
-xcell1_2 vdd vdd wl1 vdd 0 bitcell
-xcell1_3 vdd vdd wl1 vdd 0 bitcell
-xcell1_4 vdd vdd wl1 vdd 0 bitcell
-xcell1_5 vdd vdd wl1 vdd 0 bitcell
-xcell1_6 vdd vdd wl1 vdd 0 bitcell
-xcell1_7 vdd vdd wl1 vdd 0 bitcell
-xcell1_8 vdd vdd wl1 vdd 0 bitcell
-xcell1_9 vdd vdd wl1 vdd 0 bitcell
-xcell1_10 vdd vdd wl1 vdd 0 bitcell
-xcell1_11 vdd vdd wl1 vdd 0 bitcell
-xcell1_12 vdd vdd wl1 vdd 0 bitcell
-xcell1_13 vdd vdd wl1 vdd 0 bitcell
-xcell1_14 vdd vdd wl1 vdd 0 bitcell
-xcell1_15 vdd vdd wl1 vdd 0 bitcell
-cwl1 wl1 0 6f $ wordline wire, 32 um
-xcell2_0 vdd vdd wl2 vdd 0 bitcell
-xcell2_1 vdd vdd wl2 vdd 0 bitcell
-xcell2_2 vdd vdd wl2 vdd 0 bitcell
-xcell2_3 vdd vdd wl2 vdd 0 bitcell
-xcell2_4 vdd vdd wl2 vdd 0 bitcell
-xcell2_5 vdd vdd wl2 vdd 0 bitcell
-xcell2_6 vdd vdd wl2 vdd 0 bitcell
-xcell2_7 vdd vdd wl2 vdd 0 bitcell
-xcell2_8 vdd vdd wl2 vdd 0 bitcell
-xcell2_9 vdd vdd wl2 vdd 0 bitcell
-xcell2_10 vdd vdd wl2 vdd 0 bitcell
-xcell2_11 vdd vdd wl2 vdd 0 bitcell
-xcell2_12 vdd vdd wl2 vdd 0 bitcell
-xcell2_13 vdd vdd wl2 vdd 0 bitcell
-xcell2_14 vdd vdd wl2 vdd 0 bitcell
-xcell2_15 vdd vdd wl2 vdd 0 bitcell
-cwl2 wl2 0 6f $ wordline wire, 32 um
-xcell3_0 vdd vdd wl3 vdd 0 bitcell
-xcell3_1 vdd vdd wl3 vdd 0 bitcell
-xcell3_2 vdd vdd wl3 vdd 0 bitcell
-xcell3_3 vdd vdd wl3 vdd 0 bitcell
-xcell3_4 vdd vdd wl3 vdd 0 bitcell
-xcell3_5 vdd vdd wl3 vdd 0 bitcell
-xcell3_6 vdd vdd wl3 vdd 0 bitcell
-xcell3_7 vdd vdd wl3 vdd 0 bitcell
-xcell3_8 vdd vdd wl3 vdd 0 bitcell
-xcell3_9 vdd vdd wl3 vdd 0 bitcell
-xcell3_10 vdd vdd wl3 vdd 0 bitcell
-xcell3_11 vdd vdd wl3 vdd 0 bitcell
-xcell3_12 vdd vdd wl3 vdd 0 bitcell
-xcell3_13 vdd vdd wl3 vdd 0 bitcell
-xcell3_14 vdd vdd wl3 vdd 0 bitcell
-xcell3_15 vdd vdd wl3 vdd 0 bitcell
-cwl3 wl3 0 6f $ wordline wire, 32 um
-xcell4_0 vdd vdd wl4 vdd 0 bitcell
-xcell4_1 vdd vdd wl4 vdd 0 bitcell
-xcell4_2 vdd vdd wl4 vdd 0 bitcell
-xcell4_3 vdd vdd wl4 vdd 0 bitcell
-xcell4_4 vdd vdd wl4 vdd 0 bitcell
-xcell4_5 vdd vdd wl4 vdd 0 bitcell
-xcell4_6 vdd vdd wl4 vdd 0 bitcell
-xcell4_7 vdd vdd wl4 vdd 0 bitcell
-xcell4_8 vdd vdd wl4 vdd 0 bitcell
-xcell4_9 vdd vdd wl4 vdd 0 bitcell
-xcell4_10 vdd vdd wl4 vdd 0 bitcell
-xcell4_11 vdd vdd wl4 vdd 0 bitcell
-xcell4_12 vdd vdd wl4 vdd 0 bitcell
-xcell4_13 vdd vdd wl4 vdd 0 bitcell
-xcell4_14 vdd vdd wl4 vdd 0 bitcell
-xcell4_15 vdd vdd wl4 vdd 0 bitcell
-cwl4 wl4 0 6f $ wordline wire, 32 um
-xcell5_0 vdd vdd wl5 vdd 0 bitcell
-xcell5_1 vdd vdd wl5 vdd 0 bitcell
-xcell5_2 vdd vdd wl5 vdd 0 bitcell
-xcell5_3 vdd vdd wl5 vdd 0 bitcell
-xcell5_4 vdd vdd wl5 vdd 0 bitcell
-xcell5_5 vdd vdd wl5 vdd 0 bitcell
-xcell5_6 vdd vdd wl5 vdd 0 bitcell
-xcell5_7 vdd vdd wl5 vdd 0 bitcell
-xcell5_8 vdd vdd wl5 vdd 0 bitcell
-xcell5_9 vdd vdd wl5 vdd 0 bitcell
-xcell5_10 vdd vdd wl5 vdd 0 bitcell
-xcell5_11 vdd vdd wl5 vdd 0 bitcell
-xcell5_12 vdd vdd wl5 vdd 0 bitcell
-xcell5_13 vdd vdd wl5 vdd 0 bitcell
-xcell5_14 vdd vdd wl5 vdd 0 bitcell
-xcell5_15 vdd vdd wl5 vdd 0 bitcell
-cwl5 wl5 0 6f $ wordline wire, 32 um
-xcell6_0 vdd vdd wl6 vdd 0 bitcell
-xcell6_1 vdd vdd wl6 vdd 0 bitcell
-xcell6_2 vdd vdd wl6 vdd 0 bitcell
-xcell6_3 vdd vdd wl6 vdd 0 bitcell
-xcell6_4 vdd vdd wl6 vdd 0 bitcell
-xcell6_5 vdd vdd wl6 vdd 0 bitcell
-xcell6_6 vdd vdd wl6 vdd 0 bitcell
-xcell6_7 vdd vdd wl6 vdd 0 bitcell
-xcell6_8 vdd vdd wl6 vdd 0 bitcell
-xcell6_9 vdd vdd wl6 vdd 0 bitcell
-xcell6_10 vdd vdd wl6 vdd 0 bitcell
-xcell6_11 vdd vdd wl6 vdd 0 bitcell
-xcell6_12 vdd vdd wl6 vdd 0 bitcell
-xcell6_13 vdd vdd wl6 vdd 0 bitcell
-xcell6_14 vdd vdd wl6 vdd 0 bitcell
-xcell6_15 vdd vdd wl6 vdd 0 bitcell
-cwl6 wl6 0 6f $ wordline wire, 32 um
-xcell7_0 vdd vdd wl7 vdd 0 bitcell
-xcell7_1 vdd vdd wl7 vdd 0 bitcell
-xcell7_2 vdd vdd wl7 vdd 0 bitcell
-xcell7_3 vdd vdd wl7 vdd 0 bitcell
-xcell7_4 vdd vdd wl7 vdd 0 bitcell
-xcell7_5 vdd vdd wl7 vdd 0 bitcell
-xcell7_6 vdd vdd wl7 vdd 0 bitcell
-xcell7_7 vdd vdd wl7 vdd 0 bitcell
-xcell7_8 vdd vdd wl7 vdd 0 bitcell
-xcell7_9 vdd vdd wl7 vdd 0 bitcell
-xcell7_10 vdd vdd wl7 vdd 0 bitcell
-xcell7_11 vdd vdd wl7 vdd 0 bitcell
-xcell7_12 vdd vdd wl7 vdd 0 bitcell
-xcell7_13 vdd vdd wl7 vdd 0 bitcell
-xcell7_14 vdd vdd wl7 vdd 0 bitcell
-xcell7_15 vdd vdd wl7 vdd 0 bitcell
-cwl7 wl7 0 6f $ wordline wire, 32 um
-xcell8_0 vdd vdd wl8 vdd 0 bitcell
-xcell8_1 vdd vdd wl8 vdd 0 bitcell
-xcell8_2 vdd vdd wl8 vdd 0 bitcell
-xcell8_3 vdd vdd wl8 vdd 0 bitcell
-xcell8_4 vdd vdd wl8 vdd 0 bitcell
-xcell8_5 vdd vdd wl8 vdd 0 bitcell
-xcell8_6 vdd vdd wl8 vdd 0 bitcell
-xcell8_7 vdd vdd wl8 vdd 0 bitcell
-xcell8_8 vdd vdd wl8 vdd 0 bitcell
-xcell8_9 vdd vdd wl8 vdd 0 bitcell
-xcell8_10 vdd vdd wl8 vdd 0 bitcell
-xcell8_11 vdd vdd wl8 vdd 0 bitcell
-xcell8_12 vdd vdd wl8 vdd 0 bitcell
-xcell8_13 vdd vdd wl8 vdd 0 bitcell
-xcell8_14 vdd vdd wl8 vdd 0 bitcell
-xcell8_15 vdd vdd wl8 vdd 0 bitcell
-cwl8 wl8 0 6f $ wordline wire, 32 um
+* Every access selects row 9, which carries its sixteen cells with their bitlines held at VDD and
+* a checkerboard stored in them. The other fifteen wordlines stay low, so their cells would only
+* hang off-state pass gates on them; they keep their wire, and the unselected level that the deck
+* prints is read on wordlines lighter than the array's, which makes it an upper bound.
 xcell9_0 vdd vdd wl9 vdd 0 bitcell
 xcell9_1 vdd vdd wl9 vdd 0 bitcell
 xcell9_2 vdd vdd wl9 vdd 0 bitcell
@@ -205,108 +56,39 @@ xcell9_12 vdd vdd wl9 vdd 0 bitcell
 xcell9_13 vdd vdd wl9 vdd 0 bitcell
 xcell9_14 vdd vdd wl9 vdd 0 bitcell
 xcell9_15 vdd vdd wl9 vdd 0 bitcell
+.ic v(xcell9_0.q)={1*vdd}
+.ic v(xcell9_1.q)={0*vdd}
+.ic v(xcell9_2.q)={1*vdd}
+.ic v(xcell9_3.q)={0*vdd}
+.ic v(xcell9_4.q)={1*vdd}
+.ic v(xcell9_5.q)={0*vdd}
+.ic v(xcell9_6.q)={1*vdd}
+.ic v(xcell9_7.q)={0*vdd}
+.ic v(xcell9_8.q)={1*vdd}
+.ic v(xcell9_9.q)={0*vdd}
+.ic v(xcell9_10.q)={1*vdd}
+.ic v(xcell9_11.q)={0*vdd}
+.ic v(xcell9_12.q)={1*vdd}
+.ic v(xcell9_13.q)={0*vdd}
+.ic v(xcell9_14.q)={1*vdd}
+.ic v(xcell9_15.q)={0*vdd}
+
+* WORDLINE WIRE
+cwl0 wl0 0 6f $ wordline wire, 32 um
+cwl1 wl1 0 6f $ wordline wire, 32 um
+cwl2 wl2 0 6f $ wordline wire, 32 um
+cwl3 wl3 0 6f $ wordline wire, 32 um
+cwl4 wl4 0 6f $ wordline wire, 32 um
+cwl5 wl5 0 6f $ wordline wire, 32 um
+cwl6 wl6 0 6f $ wordline wire, 32 um
+cwl7 wl7 0 6f $ wordline wire, 32 um
+cwl8 wl8 0 6f $ wordline wire, 32 um
 cwl9 wl9 0 6f $ wordline wire, 32 um
-xcell10_0 vdd vdd wl10 vdd 0 bitcell
-xcell10_1 vdd vdd wl10 vdd 0 bitcell
-xcell10_2 vdd vdd wl10 vdd 0 bitcell
-xcell10_3 vdd vdd wl10 vdd 0 bitcell
-xcell10_4 vdd vdd wl10 vdd 0 bitcell
-xcell10_5 vdd vdd wl10 vdd 0 bitcell
-xcell10_6 vdd vdd wl10 vdd 0 bitcell
-xcell10_7 vdd vdd wl10 vdd 0 bitcell
-xcell10_8 vdd vdd wl10 vdd 0 bitcell
-xcell10_9 vdd vdd wl10 vdd 0 bitcell
-xcell10_10 vdd vdd wl10 vdd 0 bitcell
-xcell10_11 vdd vdd wl10 vdd 0 bitcell
-xcell10_12 vdd vdd wl10 vdd 0 bitcell
-xcell10_13 vdd vdd wl10 vdd 0 bitcell
-xcell10_14 vdd vdd wl10 vdd 0 bitcell
-xcell10_15 vdd vdd wl10 vdd 0 bitcell
 cwl10 wl10 0 6f $ wordline wire, 32 um
-xcell11_0 vdd vdd wl11 vdd 0 bitcell
-xcell11_1 vdd vdd wl11 vdd 0 bitcell
-xcell11_2 vdd vdd wl11 vdd 0 bitcell
-xcell11_3 vdd vdd wl11 vdd 0 bitcell
-xcell11_4 vdd vdd wl11 vdd 0 bitcell
-xcell11_5 vdd vdd wl11 vdd 0 bitcell
-xcell11_6 vdd vdd wl11 vdd 0 bitcell
-xcell11_7 vdd vdd wl11 vdd 0 bitcell
-xcell11_8 vdd vdd wl11 vdd 0 bitcell
-xcell11_9 vdd vdd wl11 vdd 0 bitcell
-xcell11_10 vdd vdd wl11 vdd 0 bitcell
-xcell11_11 vdd vdd wl11 vdd 0 bitcell
-xcell11_12 vdd vdd wl11 vdd 0 bitcell
-xcell11_13 vdd vdd wl11 vdd 0 bitcell
-xcell11_14 vdd vdd wl11 vdd 0 bitcell
-xcell11_15 vdd vdd wl11 vdd 0 bitcell
 cwl11 wl11 0 6f $ wordline wire, 32 um
-xcell12_0 vdd vdd wl12 vdd 0 bitcell
-xcell12_1 vdd vdd wl12 vdd 0 bitcell
-xcell12_2 vdd vdd wl12 vdd 0 bitcell
-xcell12_3 vdd vdd wl12 vdd 0 bitcell
-xcell12_4 vdd vdd wl12 vdd 0 bitcell
-xcell12_5 vdd vdd wl12 vdd 0 bitcell
-xcell12_6 vdd vdd wl12 vdd 0 bitcell
-xcell12_7 vdd vdd wl12 vdd 0 bitcell
-xcell12_8 vdd vdd wl12 vdd 0 bitcell
-xcell12_9 vdd vdd wl12 vdd 0 bitcell
-xcell12_10 vdd vdd wl12 vdd 0 bitcell
-xcell12_11 vdd vdd wl12 vdd 0 bitcell
-xcell12_12 vdd vdd wl12 vdd 0 bitcell
-xcell12_13 vdd vdd wl12 vdd 0 bitcell
-xcell12_14 vdd vdd wl12 vdd 0 bitcell
-xcell12_15 vdd vdd wl12 vdd 0 bitcell
 cwl12 wl12 0 6f $ wordline wire, 32 um
-xcell13_0 vdd vdd wl13 vdd 0 bitcell
-xcell13_1 vdd vdd wl13 vdd 0 bitcell
-xcell13_2 vdd vdd wl13 vdd 0 bitcell
-xcell13_3 vdd vdd wl13 vdd 0 bitcell
-xcell13_4 vdd vdd wl13 vdd 0 bitcell
-xcell13_5 vdd vdd wl13 vdd 0 bitcell
-xcell13_6 vdd vdd wl13 vdd 0 bitcell
-xcell13_7 vdd vdd wl13 vdd 0 bitcell
-xcell13_8 vdd vdd wl13 vdd 0 bitcell
-xcell13_9 vdd vdd wl13 vdd 0 bitcell
-xcell13_10 vdd vdd wl13 vdd 0 bitcell
-xcell13_11 vdd vdd wl13 vdd 0 bitcell
-xcell13_12 vdd vdd wl13 vdd 0 bitcell
-xcell13_13 vdd vdd wl13 vdd 0 bitcell
-xcell13_14 vdd vdd wl13 vdd 0 bitcell
-xcell13_15 vdd vdd wl13 vdd 0 bitcell
 cwl13 wl13 0 6f $ wordline wire, 32 um
-xcell14_0 vdd vdd wl14 vdd 0 bitcell
-xcell14_1 vdd vdd wl14 vdd 0 bitcell
-xcell14_2 vdd vdd wl14 vdd 0 bitcell
-xcell14_3 vdd vdd wl14 vdd 0 bitcell
-xcell14_4 vdd vdd wl14 vdd 0 bitcell
-xcell14_5 vdd vdd wl14 vdd 0 bitcell
-xcell14_6 vdd vdd wl14 vdd 0 bitcell
-xcell14_7 vdd vdd wl14 vdd 0 bitcell
-xcell14_8 vdd vdd wl14 vdd 0 bitcell
-xcell14_9 vdd vdd wl14 vdd 0 bitcell
-xcell14_10 vdd vdd wl14 vdd 0 bitcell
-xcell14_11 vdd vdd wl14 vdd 0 bitcell
-xcell14_12 vdd vdd wl14 vdd 0 bitcell
-xcell14_13 vdd vdd wl14 vdd 0 bitcell
-xcell14_14 vdd vdd wl14 vdd 0 bitcell
-xcell14_15 vdd vdd wl14 vdd 0 bitcell
 cwl14 wl14 0 6f $ wordline wire, 32 um
-xcell15_0 vdd vdd wl15 vdd 0 bitcell
-xcell15_1 vdd vdd wl15 vdd 0 bitcell
-xcell15_2 vdd vdd wl15 vdd 0 bitcell
-xcell15_3 vdd vdd wl15 vdd 0 bitcell
-xcell15_4 vdd vdd wl15 vdd 0 bitcell
-xcell15_5 vdd vdd wl15 vdd 0 bitcell
-xcell15_6 vdd vdd wl15 vdd 0 bitcell
-xcell15_7 vdd vdd wl15 vdd 0 bitcell
-xcell15_8 vdd vdd wl15 vdd 0 bitcell
-xcell15_9 vdd vdd wl15 vdd 0 bitcell
-xcell15_10 vdd vdd wl15 vdd 0 bitcell
-xcell15_11 vdd vdd wl15 vdd 0 bitcell
-xcell15_12 vdd vdd wl15 vdd 0 bitcell
-xcell15_13 vdd vdd wl15 vdd 0 bitcell
-xcell15_14 vdd vdd wl15 vdd 0 bitcell
-xcell15_15 vdd vdd wl15 vdd 0 bitcell
 cwl15 wl15 0 6f $ wordline wire, 32 um
 
 .save v(wl_en) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdec.vwl) v(xdec.xud.hdr_off) v(xdec.xud.leg_n2) v(xdec.in_n9) v(xdec.wl_rep)

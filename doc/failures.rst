@@ -293,7 +293,25 @@ commit 8f6c443, against 60. The deck logs showed where the time went.
   netlists puts no m= on a subcircuit of the project's own, because ngspice can drop it without a
   word; nested subcircuits already showed the fault here ("Mismatch: 0 formal but 1 actual
   params" when m was passed to a column subcircuit). The decks place every cell again, one
-  instance each, and the run time is back.
+  instance each. With the whole array as loads the `.ci/run` of commit beeb132 took 67 minutes
+  (spec check 3289 s, faults 720 s) on a machine whose pattern runs took 1,100 to 1,300 s each
+  against about 820 s on the day of commit fa345d2.
+- Loads cut to what a deck drives. A cell whose wordline stays low holds its pass gates off and
+  touches only its own column's bitlines, which no figure reads outside column 0 and bit 0's other
+  mux leg. The slice decks raise rows 0 and 1 alone, so columns 2 to 15 of spice/array_loads.spice
+  keep their precharge, their bitline wire and the cells of those two rows, and column 1 stays
+  whole. The underdrive deck selects row 9 alone, which keeps its sixteen cells, and the other
+  wordlines keep their wire. At tt against the whole loads (`signoff sim` on this change and on
+  commit beeb132): slice_read access 4.1031 to 4.1032 ns and split 1308.8 to 1307.0 mV; code_sweep
+  access within 0.01% and split within 0.4% at every code (714.3 to 717.0 mV at code 101);
+  write_skew split_ratio_min 0.9961 to 0.9952; the level at code 011 0.80021 to 0.80029 VDD.
+  reset_wl_ratio rose from 0.0057 to 0.0079 VDD, 4 mV, against a limit of 0.1. The unselected
+  level that the underdrive deck prints is now read on wordlines with wire alone, an upper bound.
+- Cells at their metastable point. Without a start state the operating point left the underdrive
+  deck's 256 load cells and every deck's sixteen replica cells at q = qb = 0.74 V at 1.8 V. Row 9's
+  cells now store a checkerboard. Setting the replica cells to a stored state moved slice_read's
+  access at -20 C from 4.4357 to 4.4364 ns and its split from 1027.8 to 1027.5 mV, and the
+  underdrive levels by under 0.01% (at tt), so the decks leave the replica cells without one.
 - The header fault (header_gate_polarity) was caught by snm_gain, so its check reran the 300
   read_snm samples, about 580 s on the four workers that a fault gets. It is now caught by
   underdrive_monotonic on five underdrive runs: at tt the level at code 000 falls to 0.52 VDD

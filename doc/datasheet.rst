@@ -205,7 +205,7 @@ columns as loads. Schematic rows use schematics with estimated wire loads.
 Results
 -------
 
-Every figure comes from one run of .ci/run on a clean clone of commit fa345d2: `signoff run
+Every figure comes from one run of .ci/run on a clean clone of commit d5ddd0f: `signoff run
 signoff/sram.toml` (SIGNOFF OPEN) and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF
 PASS). The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off report marks every transistor row "on the schematic". The
 Netlist column here gives the netlist that each bench simulates.
@@ -228,7 +228,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt, 1.8 V
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - pattern_corners
      - 0 bit errors
@@ -236,7 +236,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners at 1.4 V
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - pattern_low_supply (stretch)
      - 0 bit errors
@@ -244,7 +244,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold and fs_hot at 1.3 V
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - read_access
      - 4.68 ns
@@ -252,15 +252,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - bitline_split
-     - 510 mV
+     - 504 mV
      - at least 0
      - ss_cold
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - sa_offset_sigma (stretch)
      - 124.2 mV
@@ -268,15 +268,15 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, inputs at the extracted slice's common mode
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - missed, open
    * - split over offset sigma (goal)
-     - 4.10
+     - 4.06
      - at least 6
      - worst split over worst sigma
      - 30
      - extracted over schematic
-     - fa345d2
+     - d5ddd0f
      - missed, open
    * - read_snm
      - 333 mV
@@ -284,7 +284,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - snm_gain
      - 36.3 mV
@@ -292,7 +292,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, -20 C, 1.4 V, mean
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - write_margin
      - 305 mV
@@ -300,7 +300,7 @@ Netlist column here gives the netlist that each bench simulates.
      - fs_hot, -20 C, 1.4 V, worst sample
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - read_energy
      - 4.15 pJ
@@ -308,7 +308,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt, 1.8 V, 27 C
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - missed, open
    * - standby_leakage (stretch)
      - 81.5 nA
@@ -316,7 +316,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V, 85 C
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - half_select (own)
      - 273 mV
@@ -324,7 +324,7 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - half_select_tail (own goal)
      - 242 mV
@@ -332,7 +332,7 @@ Netlist column here gives the netlist that each bench simulates.
      - mean less 4.5 sigma
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - unique_errors (own)
      - 0 bit errors
@@ -340,7 +340,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - code_split (own)
      - 281 mV
@@ -348,7 +348,7 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - code_access (own)
      - 4.69 ns
@@ -356,39 +356,39 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - split_hot_cold (own)
-     - 510 mV
+     - 504 mV
      - at least 240 mV
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - weak_pass_split (own)
-     - 336 mV
+     - 335 mV
      - at least 72 mV
      - ss_cold, pass gate 3 sigma weak
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - reset_overlap (own)
-     - 0.0066 VDD
+     - 0.0093 VDD
      - at most 0.1 VDD
      - ff_hot
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - underdrive_level_011 (own)
-     - 0.783 to 0.825 VDD
+     - 0.783 to 0.823 VDD
      - 0.79 to 0.82 VDD
      - ff_hot low, cold corners high
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - missed, open
    * - underdrive_monotonic (own)
      - 1
@@ -396,15 +396,15 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - wordline_rise (own)
-     - 0.148 ns
+     - 0.160 ns
      - at most 0.4 ns
      - code 011, sf_cold
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - wordline_rise_111 (own)
      - 0.322 ns
@@ -412,7 +412,7 @@ Netlist column here gives the netlist that each bench simulates.
      - code 111, sf_cold
      - nominal
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - write_skew (own)
      - 0 bit errors
@@ -420,7 +420,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - late_read_errors (own)
      - 0 bit errors
@@ -428,15 +428,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V, -20 and 85 C
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - late_read_split and late_read_split_high (own)
-     - 0.997 to 1.006 of on time
+     - 0.996 to 1.006 of on time
      - 0.9 to 1.1
      - ff_hot, 1.95 V
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - write_margin_fast_cold (own)
      - 772 mV
@@ -444,7 +444,7 @@ Netlist column here gives the netlist that each bench simulates.
      - ff, -20 C, 1.95 V, worst sample
      - 30
      - schematic
-     - fa345d2
+     - d5ddd0f
      - met
    * - slice_split (slice.toml, own)
      - 252 mV
@@ -452,15 +452,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, the drawn slice alone
      - nominal
      - extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - model_agreement
      - 9.3%
      - at most 15%
-     - fs_hot (1.9 to 6.6% elsewhere)
+     - fs_hot (1.8 to 6.6% elsewhere)
      - nominal
      - model against extracted
-     - fa345d2
+     - d5ddd0f
      - met
    * - sequencer_bench
      - 0 failures
@@ -468,7 +468,7 @@ Netlist column here gives the netlist that each bench simulates.
      - untimed model, Icarus
      - none
      - RTL
-     - fa345d2
+     - d5ddd0f
      - met
    * - sequencer_reset
      - 0 unknown outputs
@@ -476,7 +476,7 @@ Netlist column here gives the netlist that each bench simulates.
      - Icarus
      - none
      - RTL
-     - fa345d2
+     - d5ddd0f
      - met
    * - flow_setup_slack
      - -2.14 ns
@@ -484,7 +484,7 @@ Netlist column here gives the netlist that each bench simulates.
      - slow Liberty corner, 5% derate
      - none
      - routed
-     - fa345d2
+     - d5ddd0f
      - missed, open
    * - flow_hold_slack
      - +0.161 ns
@@ -492,7 +492,7 @@ Netlist column here gives the netlist that each bench simulates.
      - fast Liberty corner, 5% derate
      - none
      - routed
-     - fa345d2
+     - d5ddd0f
      - met
    * - flow_violations
      - 0
@@ -500,7 +500,7 @@ Netlist column here gives the netlist that each bench simulates.
      - routed sequencer
      - none
      - routed
-     - fa345d2
+     - d5ddd0f
      - met
 
 The open items and their reasons are in signoff/pending. The read energy, the code-011 level, the
@@ -510,7 +510,7 @@ misses that bear on a user of the macro.
 .. figure:: datasheet_access.png
 
    Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
-   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit fa345d2.
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit d5ddd0f.
 
 .. figure:: datasheet_margins.png
 
@@ -535,14 +535,14 @@ because code 000 keeps the rail on the supply. The level is read as the driver t
 .. figure:: datasheet_wordline.png
 
    Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
-   The band is the underdrive_level_011 limit. Sign-off run of commit fa345d2.
+   The band is the underdrive_level_011 limit. Sign-off run of commit d5ddd0f.
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
 with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
 from read_snm. Its rail feeds no replica row, so its wordline sits a little above the underdrive
 bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C, Runs at the crossings). The gain is over
 code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
-1.8 V, 27 C, sign-off run of commit fa345d2), and the other codes were not run.
+1.8 V, 27 C, sign-off run of commit d5ddd0f), and the other codes were not run.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +557,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - Gain, fs_hot (mV)
      - Read energy, tt
    * - 000
-     - 0.966
+     - 0.967
      - 0.956 to 0.986
      - 377 / 340
      - 0 / 0
@@ -566,7 +566,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - 3.96 pJ
    * - 001
      - 0.837
-     - 0.820 to 0.862
+     - 0.820 to 0.860
      - 431 / 395
      - 54 / 55
      - 17 / 43
@@ -574,7 +574,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - not run
    * - 010
      - 0.819
-     - 0.802 to 0.842
+     - 0.802 to 0.840
      - 440 / 405
      - 63 / 65
      - 23 / 51
@@ -582,7 +582,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - not run
    * - 011
      - 0.800
-     - 0.783 to 0.825
+     - 0.783 to 0.823
      - 450 / 415
      - 72 / 75
      - 30 / 60
@@ -590,7 +590,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - 4.15 pJ
    * - 100
      - 0.785
-     - 0.767 to 0.811
+     - 0.767 to 0.808
      - 457 / 423
      - 80 / 83
      - 36 / 67
@@ -598,7 +598,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - not run
    * - 101
      - 0.769
-     - 0.750 to 0.796
+     - 0.751 to 0.792
      - 466 / 432
      - 89 / 92
      - 43 / 75
@@ -636,7 +636,7 @@ Read energy
 -----------
 
 Each block has its own supply in read_energy, at tt, 1.8 V and 27 C (sign-off run of commit
-fa345d2).
+d5ddd0f).
 
 .. list-table::
    :header-rows: 1
@@ -671,7 +671,7 @@ energy) gives the breakdown and the next step.
 .. figure:: datasheet_energy.png
 
    Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
-   Sign-off run of commit fa345d2.
+   Sign-off run of commit d5ddd0f.
 
 Layout
 ------

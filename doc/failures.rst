@@ -305,22 +305,36 @@ commit 8f6c443, against 60. The deck logs showed where the time went.
   commit beeb132): slice_read access 4.1031 to 4.1032 ns and split 1308.8 to 1307.0 mV; code_sweep
   access within 0.01% and split within 0.4% at every code (714.3 to 717.0 mV at code 101);
   write_skew split_ratio_min 0.9961 to 0.9952; the level at code 011 0.80021 to 0.80029 VDD.
-  reset_wl_ratio rose from 0.0057 to 0.0079 VDD, 4 mV, against a limit of 0.1. The unselected
-  level that the underdrive deck prints is now read on wordlines with wire alone, an upper bound.
+  reset_wl_ratio rose from 0.0057 to 0.0079 VDD, 4 mV, against a limit of 0.1. The load
+  bitlines now carry the junctions of two cells rather than sixteen, so in a read they swing a
+  little further and couple a little more into the raised wordline through its pass gates, which
+  is where these small moves come from. The unselected level that the underdrive deck prints is
+  now read on wordlines with wire alone, an upper bound.
 - Cells at their metastable point. Without a start state the operating point left the underdrive
   deck's 256 load cells and every deck's sixteen replica cells at q = qb = 0.74 V at 1.8 V. Row 9's
   cells now store a checkerboard. Setting the replica cells to a stored state moved slice_read's
   access at -20 C from 4.4357 to 4.4364 ns and its split from 1027.8 to 1027.5 mV, and the
   underdrive levels by under 0.01% (at tt), so the decks leave the replica cells without one.
+  The stored states of row 9 did move the underdrive rows at the cold corners: against the
+  sign-off run of commit beeb132, the level at code 011 fell from 0.8250 to 0.8227 VDD at sf_cold
+  and from 0.8247 to 0.8212 VDD at ss_cold, and wordline_rise at sf_cold rose from 0.148 to
+  0.160 ns (sign-off run of commit d5ddd0f), since a pass gate whose inner node is low forms its
+  channel as the wordline rises.
 - The header fault (header_gate_polarity) was caught by snm_gain, so its check reran the 300
   read_snm samples, about 580 s on the four workers that a fault gets. It is now caught by
   underdrive_monotonic on five underdrive runs: at tt the level at code 000 falls to 0.52 VDD
   while the other codes stay at 0.92 to 0.95 VDD (`signoff sim` on a patched copy of commit
-  b4ebaa8 with the m=16 underdrive deck; the cell-by-cell deck is judged in the fault check of
-  the sign-off run).
+  b4ebaa8 with the m=16 underdrive deck). With row 9 alone loaded, the fault check of the sign-off
+  run of commit d5ddd0f reads underdrive_monotonic 0 at all five corners.
 
 With these changes the whole `.ci/run` took 35.8 minutes on a clean clone of commit fa345d2, and
-the four faults 108 s of it. Against the sign-off run of commit 00278c4, the smallest extracted
+the four faults 108 s of it; that run used the loads placed with m, withdrawn above. With the
+loads cut to what each deck drives, it took 42.6 minutes on a clean clone of commit d5ddd0f (spec
+check 2448 s, faults 94 s), on the slower machine of the 67-minute run. Against that run of commit
+beeb132, bitline_split and split_hot_cold moved from 511.2 to 504.5 mV at ss_cold (so the split
+goal from 4.12 to 4.06), reset_overlap from 0.0066 to 0.0093 VDD, weak_pass_split from 336.0 to
+334.8 mV, late_read_split from 0.9974 to 0.9960 and model_agreement at fs_hot from 9.40 to
+9.33%, besides the underdrive rows above. No other row's worst figure moved by more than 0.2%. Against the sign-off run of commit 00278c4, the smallest extracted
 split moved from 511 to 509.6 mV (so the split goal from 4.12 to 4.10) and write_margin_fast_cold
 from 784 to 772 mV, worst of 30 samples, after the write margin sweep moved to 50 ps steps. No other row's worst figure moved by
 more than 0.5%.

@@ -200,8 +200,9 @@ figures at code 011 move only at ff_hot.
      - 158 s
 
 The turn adds only measures to the row run, so model_fit's CPU time per corner stays near 200 s
-(199 s at ff_hot before the change). The sign-off run of commit fa345d2 read the same errors
-(2.4, 6.6, 1.9, 6.1 and 9.3%), with about 146 s a corner on the lighter slice loads.
+(199 s at ff_hot before the change). The sign-off run of commit d5ddd0f read 2.4, 6.6, 1.8, 6.1
+and 9.3%, with 150 to 161 s a corner, after the slice decks' load columns kept only the rows that
+they raise (Design failures, Sign-off run over 60 minutes).
 
 Open points
 -----------

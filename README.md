@@ -100,7 +100,7 @@ the delayed wl_en reaches the row gates. The read window is the time from wl_en 
 to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the pin to its
 predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At ff_hot and
 1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew on the extracted slice, run of commit
-fa345d2), and the flow must hold a, col_sel, pre_n and rd within it of wl_en.
+d5ddd0f), and the flow must hold a, col_sel, pre_n and rd within it of wl_en.
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,
@@ -122,7 +122,7 @@ Results
 -------
 
 Every figure below comes from one run, `signoff run signoff/sram.toml` made by .ci/run on a clean
-clone of commit fa345d2 on 2026-12-24 (verdict SIGNOFF OPEN; signoff/slice.toml SIGNOFF PASS). Each
+clone of commit d5ddd0f on 2026-12-25 (verdict SIGNOFF OPEN; signoff/slice.toml SIGNOFF PASS). Each
 is the worst over the corners and mismatch samples that its row names. The column slice is drawn
 (doc/layout.rst): figures marked extracted come from benches that simulate its extracted netlist
 with the schematic control, decoder and the other columns as loads, and the rest from schematics
@@ -134,9 +134,9 @@ with estimated wire loads. Rows marked own are the project's additions to the sp
 | pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic |
 | pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic |
 | read_access | 4.68 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted |
-| bitline_split | 510 mV | at least 0 | ss_cold | met, extracted |
+| bitline_split | 504 mV | at least 0 | ss_cold | met, extracted |
 | sa_offset_sigma (stretch) | 124.2 mV | at most 25 mV | sf_cold, 30 samples, inputs at the extracted slice's common mode | missed, open |
-| split over offset sigma (goal) | 4.10 | at least 6 | worst split over worst sigma | missed, open |
+| split over offset sigma (goal) | 4.06 | at least 6 | worst split over worst sigma | missed, open |
 | read_snm | 333 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic |
 | snm_gain | 36.3 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic |
 | write_margin | 305 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic |
@@ -147,19 +147,19 @@ with estimated wire loads. Rows marked own are the project's additions to the sp
 | unique_errors (own) | 0 bit errors | 0 | tt | met, schematic |
 | code_split (own) | 281 mV | at least 72 mV | code 111, ss_cold, 1.4 V | met, extracted |
 | code_access (own) | 4.69 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted |
-| split_hot_cold (own) | 510 mV | at least 240 mV | ss_cold, -20 C, 1.4 V | met, extracted |
-| weak_pass_split (own) | 336 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
-| reset_overlap (own) | 0.0066 VDD | at most 0.1 VDD | ff_hot | met, extracted |
-| underdrive_level_011 (own) | 0.783 to 0.825 VDD | 0.79 to 0.82 VDD | ff_hot low, cold corners high | missed, open |
+| split_hot_cold (own) | 504 mV | at least 240 mV | ss_cold, -20 C, 1.4 V | met, extracted |
+| weak_pass_split (own) | 335 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
+| reset_overlap (own) | 0.0093 VDD | at most 0.1 VDD | ff_hot | met, extracted |
+| underdrive_level_011 (own) | 0.783 to 0.823 VDD | 0.79 to 0.82 VDD | ff_hot low, cold corners high | missed, open |
 | underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic |
-| wordline_rise (own) | 0.148 ns | at most 0.4 ns | code 011, sf_cold | met, schematic |
+| wordline_rise (own) | 0.160 ns | at most 0.4 ns | code 011, sf_cold | met, schematic |
 | wordline_rise_111 (own) | 0.322 ns | at most 0.4 ns | code 111, sf_cold | met, schematic |
 | write_skew (own) | 0 bit errors | 0 | five corners | met, extracted |
 | late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted |
-| late_read_split and late_read_split_high (own) | 0.997 to 1.006 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
+| late_read_split and late_read_split_high (own) | 0.996 to 1.006 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
 | write_margin_fast_cold (own) | 772 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic |
 | slice_split (slice.toml, own) | 252 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
-| model_agreement | 9.3% | at most 15% | fs_hot (1.9 to 6.6% elsewhere) | met, model against extracted |
+| model_agreement | 9.3% | at most 15% | fs_hot (1.8 to 6.6% elsewhere) | met, model against extracted |
 | sequencer_bench | 0 failures | 0 | untimed model, Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | flow_setup_slack | -2.14 ns | at least 0 | slow Liberty corner, 5% derate | missed, open |
@@ -179,15 +179,16 @@ Read energy by block, from each block's own supply, at tt, 1.8 V and 27 C (read_
 
 Notes on the same run:
 
-- The whole `.ci/run` took 35.8 minutes of wall time on 8 cores, with nothing else running, and
-  the spec check 2020 s of it. Summed over its runs (each on one core, from the run folders):
-  pattern 6548 s (8 runs), read_snm 2211 s (300), write_margin 1211 s (180), code_sweep 1047 s
-  (40), model_fit about 730 s (5), read_energy 675 s (1), write_skew 627 s (7), slice_read 570 s
-  (15), sa_offset 354 s (150), underdrive 162 s (5), the flow 151 s on up to four cores, weak_pass
-  44 s (2) and standby 34 s (1). The four planted faults took 108 s, and signoff/slice.toml a few
-  seconds. The pattern runs of about 820 s each set the length of the spec check.
+- The whole `.ci/run` took 42.6 minutes of wall time on 8 cores, with nothing else running, the
+  spec check 2448 s and the four planted faults 94 s of it. Summed over its runs (each on one core,
+  from the run folders): pattern 8395 s (8 runs), read_snm 2444 s (300), write_margin 1256 s
+  (180), code_sweep 1147 s (40), read_energy 828 s (1), model_fit about 775 s (5), write_skew
+  669 s (7), slice_read 602 s (15), sa_offset 438 s (150), underdrive 191 s (5), the flow 158 s on
+  up to four cores, weak_pass 57 s (2) and standby 54 s (1). signoff/slice.toml took a few
+  seconds. The pattern runs, of 1,000 to 1,170 s each, hold all eight cores for the first 20
+  minutes, and read_energy, which starts after them, sets the end of the spec check.
 - The extraction finds 12.5 fF of wire on each bitline against the 9 fF estimate of the schematic
-  column, so the extracted split is smaller: 510 mV at worst (ss_cold, -20 C) against 700 mV at
+  column, so the extracted split is smaller: 504 mV at worst (ss_cold, -20 C) against 700 mV at
   worst on the schematic (fs_hot, run of commit 237d15c), and read access rose from 4.33 to
   4.68 ns (ss_cold, -20 C). doc/layout.rst gives the wire loads.
 - sa_offset centres its inputs at the extracted slice's common mode at sae and reads 10.8, 10.6,
@@ -195,7 +196,7 @@ Notes on the same run:
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 81.5 nA and the row decoder 17.0 uA. No
   row bounds the decoder's leakage.
 - The read window is 0.149 ns at ff_hot, 1.95 V and 85 C (write_skew).
-- model_agreement is 2.4, 6.6, 1.9, 6.1 and 9.3% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+- model_agreement is 2.4, 6.6, 1.8, 6.1 and 9.3% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - The flow's power report gives 32.7 pJ an access for the sequencer at the fast corner, against
   the macro's 4.15 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
@@ -204,7 +205,7 @@ Planted faults
 --------------
 
 Each fault is a patch in tests/faults/ that the sign-off run applies to a copy of the tree. In the
-run of commit fa345d2 every one failed its row, and the same rows pass without it.
+run of commit d5ddd0f every one failed its row, and the same rows pass without it.
 
 | Fault | Slip | Caught by |
 |---|---|---|

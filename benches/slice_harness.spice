@@ -49,8 +49,8 @@ rcode2 code2_s code2 1k
 * MACRO AROUND BIT 0
 * The control and row decoder are the macro's own, and the other 15 columns stay on the wordlines
 * and the precharge as loads: column 1 whole, and columns 2 to 15 with their precharge and the cells
-* of rows 0 and 1, the only rows that these decks raise. The deck places column 0 with bit 0's mux pair, write driver and
-* sense amplifier on bl0/blb0, bl1/blb1 and the data lines dl0/dlb0.
+* of rows 0 and 1, the only rows that these decks raise. The deck places column 0 with bit 0's mux
+* pair, write driver and sense amplifier on bl0/blb0, bl1/blb1 and the data lines dl0/dlb0.
 xcontrol pre_n wl_en rd sae wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
 + sel0 sel0_n sel1 sel1_n vdd vss control
 xrows a1 a2 a3 a4 wl_en_b rd_b code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

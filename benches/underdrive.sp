@@ -2,8 +2,9 @@ wordline underdrive of the row decoder over all eight codes
 .include ../spice/row_decoder.spice
 
 * KLU ran this deck, then with 256 load cells, at tt in 232 s of CPU against 332 s with the default
-* solver, and every figure that a row reads stayed the same to four digits. noopiter starts the
-* operating point with gmin stepping, as in the slice decks, because of the cells' start states.
+* solver (signoff sim on commits beeb132 and 1851cdf), and every figure that a row reads stayed the
+* same to four digits. noopiter starts the operating point with gmin stepping, as in the slice
+* decks, because of the cells' start states.
 .option klu noopiter
 
 * SUPPLY

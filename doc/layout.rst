@@ -89,8 +89,8 @@ equaliser's contact on the blb side, and LVS catches it.
 In signoff/sram.toml the slice has its layout key, so slice_read, code_sweep and write_skew
 simulate the extracted slice with the schematic control, decoder and drivers and the other fifteen
 columns as loads: column 1 whole, and columns 2 to 15 with their precharge and the cells of rows 0
-and 1, the only rows that these decks raise. weak_pass stays on the schematic column, because the extracted devices lose the
-names that its shift of the pass gate's threshold needs.
+and 1, the only rows that these decks raise. weak_pass stays on the schematic column, because the
+extracted devices lose the names that its shift of the pass gate's threshold needs.
 
 Wire loads
 ----------

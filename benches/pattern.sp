@@ -1,7 +1,7 @@
 arolow-sram pattern: checkerboard and its inverse over all 32 words
 
 * clk4, the sequencer and the checker run inside Icarus.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern.vvp"] delay=1.1n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern.vvp"] delay=1.5n
 .include macro_harness.spice
 .include ../spice/sram_core.spice
 
@@ -22,8 +22,8 @@ xdut vdd vss pre_n wl_en rd sae wr_en col_sel0 col_sel1 a1 a2 a3 a4 d0 d1 d2 d3 
 .include state_macro.spice
 
 .save i(vdd)
-.tran 0.2n 1300n
+.tran 0.2n 2600n
 
-* The 128 accesses run from 11.25 ns to 1291.25 ns.
-.meas tran pattern_charge integ i(vdd) from=11.25n to=1291.25n
+* The 128 accesses run from 22.5 ns to 2582.5 ns.
+.meas tran pattern_charge integ i(vdd) from=22.5n to=2582.5n
 .meas tran access_energy_pj param='-pattern_charge*vdd/128*1e12'

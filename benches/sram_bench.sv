@@ -13,7 +13,7 @@ module sram_bench (
     output logic [18:0] pins
 );
 
-    localparam real TQ = 2.5;          // clk4 period, ns
+    localparam real TQ = 5.0;          // clk4 period, ns
     localparam int  RESET_EDGES = 4;
 
 `ifdef UNIQUE
@@ -123,7 +123,8 @@ module sram_bench (
 
 `ifdef SLICE
     // Called just after a falling edge, like access, and returns at a falling edge after the reset.
-    // The reset comes 2.3 ns after the edge that raises wl_en, E0 for a read and E1 for a write.
+    // The reset comes 0.2 ns before the edge after the one that raises wl_en, E0 for a read and E1
+    // for a write.
     task automatic interrupted_access(input logic write, input logic [4:0] address, input logic [7:0] data);
         cs = 1'b1;
         we = write;
@@ -131,13 +132,13 @@ module sram_bench (
         din = data;
         @(negedge clk4) cs = 1'b0;
         if (write) @(negedge clk4);
-        #1.05 rst_n = 1'b0;
+        #(TQ / 2 - 0.2) rst_n = 1'b0;
         repeat (2) @(negedge clk4);
         rst_n = 1'b1;
     endtask
 
-    // A 1 written and read back, then a 0, all in word 0, with reads at E0 = 21.25 ns and 41.25 ns.
-    // Then a reset in mid-read at 53.55 ns and one in mid-write at 63.55 ns.
+    // A 1 written and read back, then a 0, all in word 0, with reads at E0 = 42.5 ns and 82.5 ns.
+    // Then a reset in mid-read at 107.3 ns and one in mid-write at 127.3 ns.
     initial begin
         cs = 1'b0;
         we = 1'b0;
@@ -151,7 +152,7 @@ module sram_bench (
         access(1'b1, 5'd0, 8'h00);
         access(1'b0, 5'd0, '0);
 
-        // Reset 2.3 ns after E0 of a read (word 0) and E1 of a write (word 2), 0.2 ns before the
+        // Reset 4.8 ns after E0 of a read (word 0) and E1 of a write (word 2), 0.2 ns before the
         // next edge, which is the closest a reset can come to precharge under a raised wordline.
         interrupted_access(1'b0, 5'd0, '0);
         interrupted_access(1'b1, 5'd2, 8'h00);
@@ -193,7 +194,7 @@ module sram_bench (
     // the write driver already drives the new data toward word 0's column. Word 0 is read back
     // after a read of word 3, on time, which also sets the read window. Four more pairs follow,
     // each with one line of the word 0 read late by the window (a, col_sel, pre_n, rd).
-    // E0 of access n is at 11.25 + 10 n ns.
+    // E0 of access n is at 22.5 + 20 n ns.
     initial begin
         cs = 1'b0;
         we = 1'b0;

@@ -71,7 +71,7 @@ module sram_seq (
             write0 <= take && we;
             write1 <= rst_n && write0;
             wl_en  <= (take && !we) || (rst_n && write0);
-            sae    <= rst_n && (read0 || read1);
+            sae    <= (take && !we) || (rst_n && (read0 || read1));
             wr_en  <= rst_n && (write0 || write1);
         end
     end

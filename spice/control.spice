@@ -1,13 +1,20 @@
-.subckt control pre_n wl_en rd sae wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b sel0 sel0_n sel1 sel1_n vdd vss
+.subckt control pre_n wl_en rd sae done wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b sel0 sel0_n sel1 sel1_n vdd vss
 
 * CONTROL BUFFERS
-* Precharge and sense enable each drive half the macro from their own buffer.
+* Precharge drives each half of the macro from its own buffer.
 xbuf_pre_left pre_n pre_n_left vdd vss buffer
 xbuf_pre_right pre_n pre_n_right vdd vss buffer
 xbuf_wl_en wl_en wl_en_b vdd vss buffer
 xbuf_rd rd rd_b vdd vss buffer
-xbuf_sae_left sae sae_left vdd vss buffer
-xbuf_sae_right sae sae_right vdd vss buffer
+xbuf_sae sae sae_b vdd vss buffer
+
+* SENSE GATES
+* sae opens the window at E0 and done fires the latch tails, two gates after the replica bitline
+* trips, so the split at the latch inputs follows the cells. Each half has its own gate.
+xfire_left sae_b done fire_n_left vdd vss nand2
+xdrv_left fire_n_left sae_left vdd vss inverter
+xfire_right sae_b done fire_n_right vdd vss nand2
+xdrv_right fire_n_right sae_right vdd vss inverter
 xbuf_wr_en wr_en wr_en_b vdd vss buffer
 xbuf_sel0 col_sel0 sel0 vdd vss buffer
 xbuf_sel1 col_sel1 sel1 vdd vss buffer

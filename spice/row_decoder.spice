@@ -1,143 +1,141 @@
-.subckt row_decoder a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt row_decoder a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl done
++ vdd_predecode vdd_enable vdd_rows vdd_replica vdd vss
 
 * ADDRESS INVERTERS
-xain1 a1 a1_n vdd vss inverter
-xain2 a2 a2_n vdd vss inverter
-xain3 a3 a3_n vdd vss inverter
-xain4 a4 a4_n vdd vss inverter
+xain1 a1 a1_n vdd_predecode vss inverter
+xain2 a2 a2_n vdd_predecode vss inverter
+xain3 a3 a3_n vdd_predecode vss inverter
+xain4 a4 a4_n vdd_predecode vss inverter
 
 * WL_EN DELAY
 * wl_en reaches the row gates four delay cells behind rd, so the header is off and the legs are
-* closed before any wordline rises, and a, col_sel, pre_n and rd have that long to settle.
-xend1 wl_en en_d1 vdd vss delay_cell
-xend2 en_d1 en_d2 vdd vss delay_cell
-xend3 en_d2 en_d3 vdd vss delay_cell
-xend4 en_d3 en_d4 vdd vss delay_cell
-
-* READ PULSE
-* A replica row ends every read. Its path copies a real row's, a gated predecode stage with its
-* line and a row gate, but opens only while rd_hold is high, and its driver runs from vwl into
-* sixteen cells and the same wire as a real row, so it rises like the selected wordline at every
-* code and corner. Each replica cell's bitlines are its own and float, so the open row draws no
-* read current. Once it crosses the switching point of a delay cell the pulse latch drops the
-* row enable. The loop takes about 0.5 ns at tt, so the bitlines
-* still split by about 1.6 V there. The latch holds until wl_en falls, and writes keep the whole
-* wl_en window.
-xrep_pgn rd_hold en_row rep_pg_n vdd vss nand2
-xrep_pga rep_pg_n rep_pg vdd vss inverter
-xrep_pgb rep_pg_n rep_pg vdd vss inverter
-crep_pg rep_pg vss 8f $ as a predecode line, 40 um
-xrep_row rep_pg vdd rep_in_n vdd vss nand2
-xrep_drv rep_in_n wl_rep vwl vdd vss wl_driver
-xrep0 rep_bl0 rep_blb0 wl_rep vdd vss bitcell
-xrep1 rep_bl1 rep_blb1 wl_rep vdd vss bitcell
-xrep2 rep_bl2 rep_blb2 wl_rep vdd vss bitcell
-xrep3 rep_bl3 rep_blb3 wl_rep vdd vss bitcell
-xrep4 rep_bl4 rep_blb4 wl_rep vdd vss bitcell
-xrep5 rep_bl5 rep_blb5 wl_rep vdd vss bitcell
-xrep6 rep_bl6 rep_blb6 wl_rep vdd vss bitcell
-xrep7 rep_bl7 rep_blb7 wl_rep vdd vss bitcell
-xrep8 rep_bl8 rep_blb8 wl_rep vdd vss bitcell
-xrep9 rep_bl9 rep_blb9 wl_rep vdd vss bitcell
-xrep10 rep_bl10 rep_blb10 wl_rep vdd vss bitcell
-xrep11 rep_bl11 rep_blb11 wl_rep vdd vss bitcell
-xrep12 rep_bl12 rep_blb12 wl_rep vdd vss bitcell
-xrep13 rep_bl13 rep_blb13 wl_rep vdd vss bitcell
-xrep14 rep_bl14 rep_blb14 wl_rep vdd vss bitcell
-xrep15 rep_bl15 rep_blb15 wl_rep vdd vss bitcell
-crep wl_rep vss 6f $ replica wordline wire, 32 um
-xrep_det wl_rep late_n vdd vss delay_cell
-xdone late_n stop_n done vdd vss nand2
-xstop done en_d4 stop_n vdd vss nand2
-xeng en_d4 stop_n en_row_n vdd vss nand2
-xenb en_row_n en_row vdd vss inverter
+* closed before any wordline rises, and a, col_sel, pre_n, rd and sae have that long to settle.
+xend1 wl_en en_d1 vdd_enable vss delay_cell
+xend2 en_d1 en_d2 vdd_enable vss delay_cell
+xend3 en_d2 en_d3 vdd_enable vss delay_cell
+xend4 en_d3 en_d4 vdd_enable vss delay_cell
+xenb en_d4 en_row vdd_enable vss buffer
 
 * PREDECODER A1 A2, GATED BY WL_EN
 * Each gated line is driven by two inverters in parallel, since it sets the slope at the driver
 * input and so the wordline rise at code 111.
-xpan0 a1_n a2_n pa_n0 vdd vss nand2
-xpa0 pa_n0 pa0 vdd vss inverter
-xpgn0 pa0 en_row pg_n0 vdd vss nand2
-xpg0a pg_n0 pg0 vdd vss inverter
-xpg0b pg_n0 pg0 vdd vss inverter
+xpan0 a1_n a2_n pa_n0 vdd_predecode vss nand2
+xpa0 pa_n0 pa0 vdd_predecode vss inverter
+xpgn0 pa0 en_row pg_n0 vdd_enable vss nand2
+xpg0a pg_n0 pg0 vdd_enable vss inverter
+xpg0b pg_n0 pg0 vdd_enable vss inverter
 cpg0 pg0 vss 8f $ predecode line, 40 um
-xpan1 a1 a2_n pa_n1 vdd vss nand2
-xpa1 pa_n1 pa1 vdd vss inverter
-xpgn1 pa1 en_row pg_n1 vdd vss nand2
-xpg1a pg_n1 pg1 vdd vss inverter
-xpg1b pg_n1 pg1 vdd vss inverter
+xpan1 a1 a2_n pa_n1 vdd_predecode vss nand2
+xpa1 pa_n1 pa1 vdd_predecode vss inverter
+xpgn1 pa1 en_row pg_n1 vdd_enable vss nand2
+xpg1a pg_n1 pg1 vdd_enable vss inverter
+xpg1b pg_n1 pg1 vdd_enable vss inverter
 cpg1 pg1 vss 8f $ predecode line, 40 um
-xpan2 a1_n a2 pa_n2 vdd vss nand2
-xpa2 pa_n2 pa2 vdd vss inverter
-xpgn2 pa2 en_row pg_n2 vdd vss nand2
-xpg2a pg_n2 pg2 vdd vss inverter
-xpg2b pg_n2 pg2 vdd vss inverter
+xpan2 a1_n a2 pa_n2 vdd_predecode vss nand2
+xpa2 pa_n2 pa2 vdd_predecode vss inverter
+xpgn2 pa2 en_row pg_n2 vdd_enable vss nand2
+xpg2a pg_n2 pg2 vdd_enable vss inverter
+xpg2b pg_n2 pg2 vdd_enable vss inverter
 cpg2 pg2 vss 8f $ predecode line, 40 um
-xpan3 a1 a2 pa_n3 vdd vss nand2
-xpa3 pa_n3 pa3 vdd vss inverter
-xpgn3 pa3 en_row pg_n3 vdd vss nand2
-xpg3a pg_n3 pg3 vdd vss inverter
-xpg3b pg_n3 pg3 vdd vss inverter
+xpan3 a1 a2 pa_n3 vdd_predecode vss nand2
+xpa3 pa_n3 pa3 vdd_predecode vss inverter
+xpgn3 pa3 en_row pg_n3 vdd_enable vss nand2
+xpg3a pg_n3 pg3 vdd_enable vss inverter
+xpg3b pg_n3 pg3 vdd_enable vss inverter
 cpg3 pg3 vss 8f $ predecode line, 40 um
 
-* PREDECODER A3 A4
-xpbn0 a3_n a4_n pb_n0 vdd vss nand2
-xpb0 pb_n0 pb0 vdd vss inverter
+* PREDECODER A3 A4, CLOSED BY DONE
+* done pulls every pb line low once the replica bitline has fallen to the detector's threshold,
+* which closes the selected row two gates later. The lines stay low until precharge restores rbl.
+xpbn0 a3_n a4_n pb_n0 vdd_predecode vss nand2
+xpb0 pb_n0 done pb0 vdd_predecode vss nor2
 cpb0 pb0 vss 8f $ predecode line, 40 um
-xpbn1 a3 a4_n pb_n1 vdd vss nand2
-xpb1 pb_n1 pb1 vdd vss inverter
+xpbn1 a3 a4_n pb_n1 vdd_predecode vss nand2
+xpb1 pb_n1 done pb1 vdd_predecode vss nor2
 cpb1 pb1 vss 8f $ predecode line, 40 um
-xpbn2 a3_n a4 pb_n2 vdd vss nand2
-xpb2 pb_n2 pb2 vdd vss inverter
+xpbn2 a3_n a4 pb_n2 vdd_predecode vss nand2
+xpb2 pb_n2 done pb2 vdd_predecode vss nor2
 cpb2 pb2 vss 8f $ predecode line, 40 um
-xpbn3 a3 a4 pb_n3 vdd vss nand2
-xpb3 pb_n3 pb3 vdd vss inverter
+xpbn3 a3 a4 pb_n3 vdd_predecode vss nand2
+xpb3 pb_n3 done pb3 vdd_predecode vss nor2
 cpb3 pb3 vss 8f $ predecode line, 40 um
 
 * ROW GATES AND DRIVERS
-xrow0 pg0 pb0 in_n0 vdd vss nand2
-xdrv0 in_n0 wl0 vwl vdd vss wl_driver
-xrow1 pg1 pb0 in_n1 vdd vss nand2
-xdrv1 in_n1 wl1 vwl vdd vss wl_driver
-xrow2 pg2 pb0 in_n2 vdd vss nand2
-xdrv2 in_n2 wl2 vwl vdd vss wl_driver
-xrow3 pg3 pb0 in_n3 vdd vss nand2
-xdrv3 in_n3 wl3 vwl vdd vss wl_driver
-xrow4 pg0 pb1 in_n4 vdd vss nand2
-xdrv4 in_n4 wl4 vwl vdd vss wl_driver
-xrow5 pg1 pb1 in_n5 vdd vss nand2
-xdrv5 in_n5 wl5 vwl vdd vss wl_driver
-xrow6 pg2 pb1 in_n6 vdd vss nand2
-xdrv6 in_n6 wl6 vwl vdd vss wl_driver
-xrow7 pg3 pb1 in_n7 vdd vss nand2
-xdrv7 in_n7 wl7 vwl vdd vss wl_driver
-xrow8 pg0 pb2 in_n8 vdd vss nand2
-xdrv8 in_n8 wl8 vwl vdd vss wl_driver
-xrow9 pg1 pb2 in_n9 vdd vss nand2
-xdrv9 in_n9 wl9 vwl vdd vss wl_driver
-xrow10 pg2 pb2 in_n10 vdd vss nand2
-xdrv10 in_n10 wl10 vwl vdd vss wl_driver
-xrow11 pg3 pb2 in_n11 vdd vss nand2
-xdrv11 in_n11 wl11 vwl vdd vss wl_driver
-xrow12 pg0 pb3 in_n12 vdd vss nand2
-xdrv12 in_n12 wl12 vwl vdd vss wl_driver
-xrow13 pg1 pb3 in_n13 vdd vss nand2
-xdrv13 in_n13 wl13 vwl vdd vss wl_driver
-xrow14 pg2 pb3 in_n14 vdd vss nand2
-xdrv14 in_n14 wl14 vwl vdd vss wl_driver
-xrow15 pg3 pb3 in_n15 vdd vss nand2
-xdrv15 in_n15 wl15 vwl vdd vss wl_driver
+xrow0 pg0 pb0 in_n0 vdd_rows vss nand2
+xdrv0 in_n0 wl0 vwl vdd_rows vss wl_driver
+xrow1 pg1 pb0 in_n1 vdd_rows vss nand2
+xdrv1 in_n1 wl1 vwl vdd_rows vss wl_driver
+xrow2 pg2 pb0 in_n2 vdd_rows vss nand2
+xdrv2 in_n2 wl2 vwl vdd_rows vss wl_driver
+xrow3 pg3 pb0 in_n3 vdd_rows vss nand2
+xdrv3 in_n3 wl3 vwl vdd_rows vss wl_driver
+xrow4 pg0 pb1 in_n4 vdd_rows vss nand2
+xdrv4 in_n4 wl4 vwl vdd_rows vss wl_driver
+xrow5 pg1 pb1 in_n5 vdd_rows vss nand2
+xdrv5 in_n5 wl5 vwl vdd_rows vss wl_driver
+xrow6 pg2 pb1 in_n6 vdd_rows vss nand2
+xdrv6 in_n6 wl6 vwl vdd_rows vss wl_driver
+xrow7 pg3 pb1 in_n7 vdd_rows vss nand2
+xdrv7 in_n7 wl7 vwl vdd_rows vss wl_driver
+xrow8 pg0 pb2 in_n8 vdd_rows vss nand2
+xdrv8 in_n8 wl8 vwl vdd_rows vss wl_driver
+xrow9 pg1 pb2 in_n9 vdd_rows vss nand2
+xdrv9 in_n9 wl9 vwl vdd_rows vss wl_driver
+xrow10 pg2 pb2 in_n10 vdd_rows vss nand2
+xdrv10 in_n10 wl10 vwl vdd_rows vss wl_driver
+xrow11 pg3 pb2 in_n11 vdd_rows vss nand2
+xdrv11 in_n11 wl11 vwl vdd_rows vss wl_driver
+xrow12 pg0 pb3 in_n12 vdd_rows vss nand2
+xdrv12 in_n12 wl12 vwl vdd_rows vss wl_driver
+xrow13 pg1 pb3 in_n13 vdd_rows vss nand2
+xdrv13 in_n13 wl13 vwl vdd_rows vss wl_driver
+xrow14 pg2 pb3 in_n14 vdd_rows vss nand2
+xdrv14 in_n14 wl14 vwl vdd_rows vss wl_driver
+xrow15 pg3 pb3 in_n15 vdd_rows vss nand2
+xdrv15 in_n15 wl15 vwl vdd_rows vss wl_driver
+
+* REPLICA WORDLINE
+* rwl's path copies a real row's: a gated predecode stage with its line, a pb line that done pulls
+* low, a row gate and a driver on vwl. It opens only while rd_hold is high, so writes never raise
+* it. Its load is a real wordline's, the four active replica cells and twelve cells with floating
+* bitlines with the wordline wire, so it rises like the selected wordline at every code and corner.
+xrep_pgn rd_hold en_row rep_pg_n vdd_replica vss nand2
+xrep_pg rep_pg_n rep_pg vdd_replica vss inverter
+crep_pg rep_pg vss 8f $ as a predecode line, 40 um
+xrep_pb vss done rep_pb vdd_replica vss nor2
+crep_pb rep_pb vss 8f $ as a predecode line, 40 um
+xrep_row rep_pg rep_pb rep_in_n vdd_replica vss nand2
+xrep_drv rep_in_n rwl vwl vdd_replica vss wl_driver
+xrwl_load0 rwl_bl0 rwl_blb0 rwl vdd_replica vss bitcell
+xrwl_load1 rwl_bl1 rwl_blb1 rwl vdd_replica vss bitcell
+xrwl_load2 rwl_bl2 rwl_blb2 rwl vdd_replica vss bitcell
+xrwl_load3 rwl_bl3 rwl_blb3 rwl vdd_replica vss bitcell
+xrwl_load4 rwl_bl4 rwl_blb4 rwl vdd_replica vss bitcell
+xrwl_load5 rwl_bl5 rwl_blb5 rwl vdd_replica vss bitcell
+xrwl_load6 rwl_bl6 rwl_blb6 rwl vdd_replica vss bitcell
+xrwl_load7 rwl_bl7 rwl_blb7 rwl vdd_replica vss bitcell
+xrwl_load8 rwl_bl8 rwl_blb8 rwl vdd_replica vss bitcell
+xrwl_load9 rwl_bl9 rwl_blb9 rwl vdd_replica vss bitcell
+xrwl_load10 rwl_bl10 rwl_blb10 rwl vdd_replica vss bitcell
+xrwl_load11 rwl_bl11 rwl_blb11 rwl vdd_replica vss bitcell
+crwl rwl vss 13f $ as the wordline wire, 64 um
+
+* DETECTOR
+* done rises when rbl has fallen to the detector's threshold, and falls when precharge restores rbl
+* at E3. It reaches the pb lines, the rwl path and the sense gates in control.
+xdet rbl done vdd_replica vss detector
+cdone done vss 10f $ to the predecoder and across to control, 50 um
 
 * RD HOLD
 * rd_hold follows rd up at once but falls only four delay cells after the delayed wl_en, once the
 * wordline is down, so the header never turns on under a raised wordline.
-xhd1 en_d4 hold_d1 vdd vss delay_cell
-xhd2 hold_d1 hold_d2 vdd vss delay_cell
-xhd3 hold_d2 hold_d3 vdd vss delay_cell
-xhd4 hold_d3 hold_d4 vdd vss delay_cell
-xrdn rd rd_n vdd vss delay_cell
-xhold rd_hold hold_d4 hold_n vdd vss nand2
-xrdh rd_n hold_n rd_hold vdd vss nand2
+xhd1 en_d4 hold_d1 vdd_enable vss delay_cell
+xhd2 hold_d1 hold_d2 vdd_enable vss delay_cell
+xhd3 hold_d2 hold_d3 vdd_enable vss delay_cell
+xhd4 hold_d3 hold_d4 vdd_enable vss delay_cell
+xrdn rd rd_n vdd_enable vss delay_cell
+xhold rd_hold hold_d4 hold_n vdd_enable vss nand2
+xrdh rd_n hold_n rd_hold vdd_enable vss nand2
 
 * UNDERDRIVE
 xud rd_hold code0 code1 code2 vwl vdd vss wl_underdrive

@@ -1,7 +1,12 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_SUPPLIES = {"xcontrol": "vdd_control", "xrows": "vdd_rows", "xarray": "vdd_array"}
+BLOCK_SUPPLIES = {
+    "xcontrol": ["vdd_control"],
+    "xrows": ["vdd_predecode", "vdd_enable", "vdd_row_gates", "vdd_replica", "vdd_underdrive"],
+    "xarray": ["vdd_array"],
+    "xreplica": ["vdd_array"],
+}
 
 
 def instances(path):
@@ -17,5 +22,7 @@ def test_read_energy_builds_sram_core_with_a_supply_for_each_block():
     bench = instances(ROOT / "benches/read_energy.sp")
     assert sorted(bench) == sorted(core)
     for name, nodes in core.items():
-        supply = BLOCK_SUPPLIES.get(name, "vdd_bits")
-        assert bench[name] == [supply if node == "vdd" else node for node in nodes], name
+        supplies = BLOCK_SUPPLIES.get(name, ["vdd_bits"])
+        ports = iter(supplies)
+        expected = [next(ports) if node == "vdd" else node for node in nodes]
+        assert bench[name] == expected, name

@@ -10,11 +10,10 @@ xbuf_sae sae sae_b vdd vss buffer
 
 * SENSE GATES
 * sae opens the window at E0 and done fires the latch tails, two gates after the replica bitline
-* trips, so the split at the latch inputs follows the cells. Each half has its own gate.
-xfire_left sae_b done fire_n_left vdd vss nand2
-xdrv_left fire_n_left sae_left vdd vss inverter
-xfire_right sae_b done fire_n_right vdd vss nand2
-xdrv_right fire_n_right sae_right vdd vss inverter
+* trips, so the split at the latch inputs follows the cells. Each half has its own driver.
+xfire sae_b done fire_n vdd vss nand2
+xdrv_left fire_n sae_left vdd vss inverter
+xdrv_right fire_n sae_right vdd vss inverter
 xbuf_wr_en wr_en wr_en_b vdd vss buffer
 xbuf_sel0 col_sel0 sel0 vdd vss buffer
 xbuf_sel1 col_sel1 sel1 vdd vss buffer

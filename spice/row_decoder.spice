@@ -17,31 +17,25 @@ xend4 en_d3 en_d4 vdd_enable vss delay_cell
 xenb en_d4 en_row vdd_enable vss buffer
 
 * PREDECODER A1 A2, GATED BY WL_EN
-* Each gated line is driven by two inverters in parallel, since it sets the slope at the driver
-* input and so the wordline rise at code 111.
 xpan0 a1_n a2_n pa_n0 vdd_predecode vss nand2
 xpa0 pa_n0 pa0 vdd_predecode vss inverter
 xpgn0 pa0 en_row pg_n0 vdd_enable vss nand2
-xpg0a pg_n0 pg0 vdd_enable vss inverter
-xpg0b pg_n0 pg0 vdd_enable vss inverter
+xpg0 pg_n0 pg0 vdd_enable vss inverter
 cpg0 pg0 vss 8f $ predecode line, 40 um
 xpan1 a1 a2_n pa_n1 vdd_predecode vss nand2
 xpa1 pa_n1 pa1 vdd_predecode vss inverter
 xpgn1 pa1 en_row pg_n1 vdd_enable vss nand2
-xpg1a pg_n1 pg1 vdd_enable vss inverter
-xpg1b pg_n1 pg1 vdd_enable vss inverter
+xpg1 pg_n1 pg1 vdd_enable vss inverter
 cpg1 pg1 vss 8f $ predecode line, 40 um
 xpan2 a1_n a2 pa_n2 vdd_predecode vss nand2
 xpa2 pa_n2 pa2 vdd_predecode vss inverter
 xpgn2 pa2 en_row pg_n2 vdd_enable vss nand2
-xpg2a pg_n2 pg2 vdd_enable vss inverter
-xpg2b pg_n2 pg2 vdd_enable vss inverter
+xpg2 pg_n2 pg2 vdd_enable vss inverter
 cpg2 pg2 vss 8f $ predecode line, 40 um
 xpan3 a1 a2 pa_n3 vdd_predecode vss nand2
 xpa3 pa_n3 pa3 vdd_predecode vss inverter
 xpgn3 pa3 en_row pg_n3 vdd_enable vss nand2
-xpg3a pg_n3 pg3 vdd_enable vss inverter
-xpg3b pg_n3 pg3 vdd_enable vss inverter
+xpg3 pg_n3 pg3 vdd_enable vss inverter
 cpg3 pg3 vss 8f $ predecode line, 40 um
 
 * PREDECODER A3 A4, CLOSED BY DONE
@@ -97,7 +91,7 @@ xdrv15 in_n15 wl15 vwl vdd_rows vss wl_driver
 * REPLICA WORDLINE
 * rwl's path copies a real row's: a gated predecode stage with its line, a pb line that done pulls
 * low, a row gate and a driver on vwl. It opens only while rd_hold is high, so writes never raise
-* it. Its load is a real wordline's, the four active replica cells and twelve cells with floating
+* it. Its load is a real wordline's, the three active replica cells and thirteen cells with floating
 * bitlines with the wordline wire, so it rises like the selected wordline at every code and corner.
 xrep_pgn rd_hold en_row rep_pg_n vdd_replica vss nand2
 xrep_pg rep_pg_n rep_pg vdd_replica vss inverter
@@ -118,6 +112,7 @@ xrwl_load8 rwl_bl8 rwl_blb8 rwl vdd_replica vss bitcell
 xrwl_load9 rwl_bl9 rwl_blb9 rwl vdd_replica vss bitcell
 xrwl_load10 rwl_bl10 rwl_blb10 rwl vdd_replica vss bitcell
 xrwl_load11 rwl_bl11 rwl_blb11 rwl vdd_replica vss bitcell
+xrwl_load12 rwl_bl12 rwl_blb12 rwl vdd_replica vss bitcell
 crwl rwl vss 13f $ as the wordline wire, 64 um
 
 * DETECTOR

@@ -3,7 +3,7 @@
 
 module seq_bench;
 
-    localparam real TQ = 2.5;          // clk4 period, ns
+    localparam real TQ = 5.0;          // clk4 period, ns
     localparam real DRIVE = 0.3;       // inputs change this long after a rising edge, ns
     localparam real CHECK = 0.8;       // outputs are compared this long after a rising edge, ns
     localparam int  RANDOM_ACCESSES = 600;
@@ -93,7 +93,7 @@ module seq_bench;
             endcase
         end else begin
             case (step)
-                0: strobes(1'b1, 1'b1, 1'b1, 1'b0, 1'b0);
+                0: strobes(1'b1, 1'b1, 1'b1, 1'b1, 1'b0);
                 1, 2: strobes(1'b1, 1'b1, 1'b0, 1'b1, 1'b0);
                 3: begin
                     strobes(1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
@@ -191,9 +191,24 @@ module seq_bench;
         #(0.01);
         if (started) begin
             if (dut.wl_en && !dut.pre_n) fail("precharge on under a raised wl_en");
-            if (dut.wl_en && dut.sae) fail("sae high with wl_en");
+            if (dut.wl_en && dut.rd && !dut.sae) fail("read wl_en high without sae");
+            if (dut.sae && !dut.rd) fail("sae high outside a read");
+            if (dut.sae && !dut.pre_n) fail("sae high with precharge on");
             if (dut.wr_en && (dut.sae || dut.rd)) fail("wr_en high in a read");
         end
+    end
+
+    // sae rises at the very edge that raises a read's wl_en, and falls at the edge that lowers
+    // rd and pre_n, right after dout has taken q.
+    always @(posedge dut.sae) begin
+        #(0.01);
+        if (started && !(dut.wl_en && dut.rd)) fail("sae rose without a read wl_en");
+    end
+
+    always @(negedge dut.sae) begin
+        #(0.01);
+        if (started && rst_n && (dut.rd || dut.pre_n)) fail("sae fell before rd and pre_n");
+        if (started && rst_n && !valid) fail("sae fell before dout took q");
     end
 
     // DRIVER

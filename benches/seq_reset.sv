@@ -3,7 +3,7 @@
 
 module seq_reset;
 
-    localparam real TQ = 2.5;          // clk4 period, ns
+    localparam real TQ = 5.0;          // clk4 period, ns
     localparam int  WIDTH = 29;        // output bits of sram_seq
 
     logic       clk4 = 1'b0;

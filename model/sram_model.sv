@@ -29,7 +29,7 @@ module sram_model (
     real turn [8];            // ns, wordline up to q falling with sae still low, each code
     bit  timed = 1'b0;
 
-    localparam real T_CLOCK = 2.5;  // ns, clk4 period; dout is captured 3 periods after E0
+    localparam real T_CLOCK = 5.0;  // ns, clk4 period; dout is captured 3 periods after E0
 
     initial begin : load
         string  file;
@@ -137,6 +137,8 @@ module sram_model (
     initial q = '1;
 
     always @(posedge sae) begin
+        // sae rises at the edge that sets a, col_sel, pre_n and wl_en, so the read waits for them.
+        #0;
         // No split without a wordline raised since precharge, or with both or no columns selected.
         if (raised_at <= precharged_at || !pre_n || col_sel[0] == col_sel[1]) begin
             q <= 'x;

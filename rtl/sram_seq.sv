@@ -42,6 +42,8 @@ module sram_seq (
     // last marks E2 of either.
     // A write opens its wordline and driver at E1, an edge after its address, column and data,
     // so a late one of those lands on bitlines that precharge still holds.
+    // A read raises sae with wl_en. sae only opens the sense window, and the macro fires its
+    // amplifiers once its replica column is done as well.
     logic busy, last;
     logic read0, read1, read2;
     logic write0, write1;
@@ -71,7 +73,7 @@ module sram_seq (
             write0 <= take && we;
             write1 <= rst_n && write0;
             wl_en  <= (take && !we) || (rst_n && write0);
-            sae    <= rst_n && (read0 || read1);
+            sae    <= (take && !we) || (rst_n && (read0 || read1));
             wr_en  <= rst_n && (write0 || write1);
         end
     end

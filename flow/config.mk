@@ -22,13 +22,24 @@ export FAST_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib
 override export LIB_FILES = $(SLOW_LIB_FILES)
 
 # SLOW CELLS
-# At ss, -40 C and 1.4 V the set flop's clock to output is 2.7 ns and the enable flop's setup
-# 1.3 ns, so neither fits a 2.5 ns period, and the set and reset flop that would replace the
-# set flop is 0.6 ns slower than a reset flop. Synthesis then builds them from reset flops,
-# inverters and inverting muxes, because the select path of mux2 alone took 1.6 ns there.
+# Every macro line must leave its flop and reach its pin within 1.6 ns at ss, -40 C and 1.4 V. There
+# the set flops take 2.4 to 2.9 ns from clock to output, the set and reset flop 2.0 ns or more, and
+# the enable flop, which synthesis would take for a, col_sel and d, 1.8 ns into 20 fF.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
                          sky130_fd_sc_hd__dfbbp_* sky130_fd_sc_hd__dfbbn_* \
-                         sky130_fd_sc_hd__edfxtp_* sky130_fd_sc_hd__edfxbp_* sky130_fd_sc_hd__mux2_*
+                         sky130_fd_sc_hd__edfxtp_* sky130_fd_sc_hd__edfxbp_*
+
+# READ WINDOW
+# wl_en at the macro pin to the decoder's gated enable, less the slower line path, from write_skew
+# on the extracted slice (run of commit 00278c4) at ff_hot, the shorter of -20 and 85 C at
+# 1.95 V, and at ss_cold. The SDC holds the slow corner's, and flow/figures.tcl both.
+export READ_WINDOW_FAST_NS = 0.149
+export READ_WINDOW_SLOW_NS = 0.569
+
+# PORTS
+# The macro lines leave their flops with no port buffer, which would add about 0.5 ns at the slow
+# corner to the 1.6 ns launch.
+export BUFFER_PORTS_ARGS = -inputs
 
 # FLOORPLAN
 export DIE_AREA          = 0 0 90 90

@@ -1,5 +1,6 @@
 #!/bin/bash
-# Prints setup_slack_ns, hold_slack_ns, violations and energy_pj of the routed sequencer.
+# Prints setup_slack_ns, hold_slack_ns, violations, energy_pj, clock_to_output_ns and the read
+# lines' spread after wl_en at each Liberty corner for the routed sequencer.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -36,10 +37,27 @@ setup=$(figure setup_slack_ns)
 hold=$(figure hold_slack_ns)
 antenna=$(figure antenna_nets)
 power=$(figure power_w)
+launch=$(figure clock_to_output_ns)
+spread_slow=$(figure read_spread_slow_ns)
+spread_fast=$(figure read_spread_fast_ns)
 route=$(grep -c '^violation type' "$drc" || true)
 
 printf 'setup_slack_ns = %.4f\n' "$setup"
 printf 'hold_slack_ns = %.4f\n' "$hold"
 echo "violations = $(( route + antenna ))"
-# One access every 10 ns at 100 MHz.
-awk -v power="$power" 'BEGIN { printf "energy_pj = %.4f\n", power * 10e-9 * 1e12 }'
+# One access every 20 ns at 50 MHz.
+awk -v power="$power" 'BEGIN { printf "energy_pj = %.4f\n", power * 20e-9 * 1e12 }'
+printf 'clock_to_output_ns = %.4f\n' "$launch"
+printf 'read_spread_slow_ns = %.4f\n' "$spread_slow"
+printf 'read_spread_fast_ns = %.4f\n' "$spread_fast"
+
+# READ WINDOW
+# One SDC serves both corners and holds the slow corner's window, so the run fails here when the
+# lines of either corner spread past the window that the macro has at that corner.
+for corner in slow fast; do
+  slack=$(figure read_window_slack_${corner}_ns)
+  if awk -v slack="$slack" 'BEGIN { exit !(slack < 0) }'; then
+    echo "read window missed at the $corner corner by ${slack#-} ns" >&2
+    exit 1
+  fi
+done

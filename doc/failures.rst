@@ -96,6 +96,19 @@ the fall of the wordline by about 0.7 ns. pre_n and rd now return at the second 
 a full period after wl_en falls, and the same bench reads 0.001 at ss_cold and 1.4 V. A reset must therefore
 last two rising clk4 edges.
 
+Macro lines late from the routed sequencer
+------------------------------------------
+
+At 200 MHz the flow first measured the macro lines 2.07 ns after the clock at their flops, at the
+slow Liberty corner (ss, -40 C, 1.40 V) with the 5% derate, against the 1.6 ns that the transistor
+benches allow. Each line went through the kit's port buffer (0.49 ns), and clock tree leaves of up
+to twelve flops gave a 0.35 to 0.4 ns clock edge, which slows every flop. The lines now leave their
+flops unbuffered, the clock leaves drive five flops at most, and repair sizes the line flops
+against the bound, which brings the synchronous lines to 1.53 to 1.58 ns (flow on commit
+2dcd8a6). wl_en, sae and wr_en stay at 1.62 to 1.64 ns, because they clear at once on reset and
+no reset flop that synthesis maps is faster into 20 fF (doc/model.rst, Sequencer timing), so
+launch_delay and flow_setup_slack miss by 0.04 and 0.03 ns on them.
+
 Underdrive bench ran faster than the sequencer
 ----------------------------------------------
 

@@ -20,7 +20,7 @@ For a read taken at the edge E0 (times in ns, splits in mV):
   wordline's 50% point plus turn[code], and q takes the earlier of the two times.
 
 The access time is q's time less E0. q is x when the split is under six offset sigmas
-(sigma_offset), and when it would come after the capture edge E3, 7.5 ns after E0. A write stores d
+(sigma_offset), and when it would come after the capture edge E3, 15 ns after E0. A write stores d
 when wl_en and wr_en are both high, into each selected column, and a read with no wordline raised
 since precharge, or with both or no columns selected, gives x.
 
@@ -213,6 +213,12 @@ Open points
 - The split that the model compares with 6 sigma_offset is its own, rate times pulse from the row
   run (1069 mV at ss_cold and code 011), which is larger than the extracted slice's split at sae
   (511 mV in code_sweep at the same corner).
+- sram_seq now raises sae with wl_en at E0, and the macro fires its amplifiers on sae and its
+  replica column's done. The timed read above still fires them at sae's edge plus t_line and
+  t_sae, which now comes before the wordline, so with parameters every read gives x, and
+  model_fit stops without an access time until the read path is reworked. The untimed model reads
+  at sae's edge once the lines that the same edge sets have settled. model/fit_tb.sv and
+  model/records_tb.sv still run clk4 at 2.5 ns, while T_CLOCK is 5 ns.
 
 Planted fault
 -------------
@@ -330,16 +336,115 @@ Sequencer timing
 ----------------
 
 flow/run.sh takes sram_seq through the kit's OpenROAD flow on sky130hd at its slow (ss, -40 C,
-1.40 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5% derate. The phase is two one-hot
-rings, one for reads and one for writes, and wl_en, sae and wr_en come straight from flops. The
-phase and strobe flops clear while rst_n is low, but their clear lifts at the first clock edge of
-a reset, after which rst_n holds them through their D inputs, so a rising rst_n never releases a
-clear pin and the fast corner meets hold (+0.161 ns). A lockstep bench compared this RTL with the
-one before it every 10 ps over 400,000 cycles and 16,946 resets of two edges or more, with no
-difference.
+1.40 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5% derate, with clk4 at 200 MHz
+(5 ns). The phase is two one-hot rings, one for reads and one for writes, and wl_en, sae and wr_en
+come straight from flops. The phase and strobe flops clear while rst_n is low, but their clear
+lifts at the first clock edge of a reset, after which rst_n holds them through their D inputs, so
+a rising rst_n never releases a clear pin and the fast corner meets hold. A lockstep bench
+compared this RTL with the one before it every 10 ps over 400,000 cycles and 16,946 resets of two
+edges or more, with no difference.
 
-Setup at the slow corner stays short. There the clock tree takes about 1.2 ns, clock to q 1.25 to
-1.6 ns and setup 0.35 to 0.8 ns, which leaves 0.5 to 0.9 ns of logic in the 2.5 ns period. The
+The flow on commit 2dcd8a6 (`signoff sim signoff/sram.toml flow --corner tt`) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Setup slack, slow corner
+     - -0.032 ns
+     - at least 0
+   * - Hold slack, fast corner
+     - +0.117 ns
+     - at least 0
+   * - Route and antenna violations
+     - 0
+     - 0
+   * - Clock to output of the macro lines, slow corner (clock_to_output_ns)
+     - 1.639 ns
+     - at most 1.6 ns
+   * - Read lines after wl_en, slow corner (read_spread_slow_ns)
+     - 0.285 ns
+     - 0.569 ns
+   * - Read lines after wl_en, fast corner (read_spread_fast_ns)
+     - 0.098 ns
+     - 0.149 ns
+
+Every miss comes from wl_en, sae and wr_en, which leave their flops too late. The internal paths
+have 0.12 ns of setup slack at the slow corner, on the load enable of the line flops.
+
+Launch delay
+~~~~~~~~~~~~
+
+The transistor benches launch every macro line 1.6 ns after the clk4 edge. flow/figures.tcl takes
+each line's arrival at its pin less the clock's arrival at the clock pin of the flop that launches
+it, both late at the slow corner, so the tree's insertion delay drops out and the 5% derate stays
+in. The SDC holds the lines to the same 1.6 ns as a late output delay from the mean clock
+arrival, so that repair sizes their flops, and setup slack reports the same miss.
+
+With the kit's port buffers the lines took 2.07 ns, of which a buf_6 took 0.49 ns. The lines now
+leave their flops with no buffer, and the clock tree's leaves drive at most five flops
+(set_max_fanout 5, which the tree builder takes as its leaf fanout), which brings the clock edge at
+the flops from 0.35 to 0.4 ns down to 0.1 ns. The synchronous lines then take 1.53 ns (pre_n, a
+dfxtp_4 that drives only its pin) to 1.58 ns (col_sel0, whose flop also feeds its own hold). wl_en,
+sae and wr_en must clear at once on reset, so they come from dfrtp_1, the fastest reset flop that
+synthesis maps, and take 1.62 to 1.64 ns. On the Liberty alone, with a 0.09 ns clock edge, 20 fF and
+no wire, dfrtp_1 takes 1.59 ns, and dfrtp_2 and dfrtp_4 are slower into that load, so we do not
+expect a reset flop to meet 1.6 ns with the derate. Without the derate they take about 1.56 ns. The
+attempts, each a whole flow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Clock to output
+     - Setup
+   * - Kit's port buffers on the outputs
+     - 2.07 ns
+     - -0.53 ns
+   * - No output buffers
+     - 1.82 ns
+     - -0.26 ns
+   * - Clock tree of clkbuf_16 only (leaves of up to twelve flops, 0.17 ns edge)
+     - 1.68 ns
+     - -0.09 ns
+   * - Scan reset flop (sdfrtp_1, scan input off) mapped for every reset flop
+     - 1.62 ns
+     - -0.03 ns
+   * - Leaves of five flops (kept)
+     - 1.64 ns
+     - -0.03 ns
+   * - The same with the core 2 um from the die edge
+     - 1.65 ns
+     - -0.07 ns
+   * - wl_en, sae and wr_en cleared at the first edge of a reset (not kept)
+     - 1.59 ns
+     - -0.003 ns
+
+The scan flop sets up through its scan mux, 2.2 ns at the slow corner against 0.9 ns for dfrtp_1,
+which left the path into sae at -0.01 ns. A synchronous clear of the three strobes meets the bound,
+but the strobes would then stay up for as long as a period after rst_n falls, so it was measured on
+a copy and not kept.
+
+Read window
+~~~~~~~~~~~
+
+The read window is 0.149 ns at ff_hot and 0.569 ns at ss_cold, and a, col_sel, pre_n, rd and sae
+must each reach their pins within it of wl_en. The flow reads one SDC for both Liberty corners
+into a single mode, and set_data_check has no corner option. A mode for each corner, each with its
+own SDC, would need the flow to define its scenes by mode, which its scripts do not. The SDC
+therefore sets the data checks at the slow corner's window, where they also steer repair and
+count in setup slack. flow/figures.tcl takes each corner's spread from the same checks, the
+window less their slack (clock uncertainty and common-path credit included), holds it to that
+corner's own window, and fails the run when either corner spreads wider. Both windows are set once,
+in flow/config.mk.
+
+At 400 MHz
+~~~~~~~~~~
+
+At 2.5 ns setup at the slow corner stayed short. There the clock tree took about 1.2 ns, clock to
+q 1.25 to 1.6 ns and setup 0.35 to 0.8 ns, which left 0.5 to 0.9 ns of logic in the period. The
 attempts, with the flow's figures (setup at slow, hold at fast, violations):
 
 .. list-table::
@@ -374,12 +479,10 @@ attempts, with the flow's figures (setup at slow, hold at fast, violations):
      - +0.161 ns
      - 0
 
-The worst path is the load enable of the 14 line flops, from busy and cs (-2.07 ns), then rst_n
-into the lines (-1.74 ns) and ready (-1.20 ns). The read window's data checks meet 0.149 ns at
-the fast corner (+0.046 ns); one SDC serves both corners, so the slow corner is held to the same
-0.149 ns and misses by 0.31 ns, where write_skew measures 0.569 ns at ss_cold. The flow's power
-report gives 32.7 pJ an access at the fast corner, with the activity set in flow/figures.tcl and
-no simulated activity behind it, so that figure is an estimate.
+The worst path was the load enable of the 14 line flops, from busy and cs (-2.07 ns), then rst_n
+into the lines (-1.74 ns) and ready (-1.20 ns). The read window's data checks met 0.149 ns at
+the fast corner (+0.046 ns), but one SDC held the slow corner to the same 0.149 ns, where it
+missed by 0.31 ns.
 
 In the sign-off run of commit fa345d2 (-2.14 ns) the worst path runs from busy to the D input of
 pre_n_copy. busy's reset flop takes 1.57 ns from clock to q, two placement buffers 1.08 ns, a
@@ -387,7 +490,8 @@ nand4bb 0.92 ns and an o211ai 0.60 ns, and the capturing flop needs 0.34 ns of s
 setup and the 0.05 ns uncertainty alone take 1.96 ns of the 2.5 ns period, which leaves 0.54 ns,
 less than one loaded gate at this corner (0.6 to 0.9 ns above). Every request path must go
 through at least one gate from busy and one from cs, so we do not expect any arrangement of this
-logic to reach zero slack at ss, -40 C and 1.40 V with clk4 at 400 MHz.
+logic to reach zero slack at ss, -40 C and 1.40 V with clk4 at 400 MHz, and clk4 now runs at
+200 MHz.
 
 The same report bounds what is left. The capture edge reaches the line flops at 3.64 ns and
 leaves 3.30 ns as the latest arrival after uncertainty and setup, while the launch edge reaches
@@ -398,3 +502,6 @@ busy and cs, a second gate. Letting the lines follow the request in every idle c
 cs from the choice, but it changes what a, col_sel and d do between accesses, and the first edge
 of a reset must still hold them against the wordline that the decoder keeps up, which brings
 rst_n back into the choice. That variant was not built.
+
+The flow's power report gives 35.5 pJ an access at the fast corner at 200 MHz, with the activity
+set in flow/figures.tcl and no simulated activity behind it, so that figure is an estimate.

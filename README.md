@@ -71,7 +71,7 @@ and valid rises with it.
 
 | Port | Dir | Meaning |
 |---|---|---|
-| clk4 | in | four times the access rate (400 MHz for 100 MHz accesses) |
+| clk4 | in | four times the access rate (200 MHz for 50 MHz accesses) |
 | rst_n | in | asynchronous reset, active low |
 | cs, we | in | request and write enable, sampled at E0 |
 | addr[4:0], din[7:0] | in | word address and write data, sampled at E0 |
@@ -83,10 +83,13 @@ and valid rises with it.
 
 | Edge | Read | Write |
 |---|---|---|
-| E0 | request registered, a and col_sel set, pre_n, rd and wl_en high | request registered, a, col_sel and d set, pre_n stays low |
-| E1 | wl_en low, sae high | pre_n, wl_en and wr_en high |
+| E0 | request registered, a and col_sel set, pre_n, rd, wl_en and sae high | request registered, a, col_sel and d set, pre_n stays low |
+| E1 | wl_en low | pre_n, wl_en and wr_en high |
 | E2 | | wl_en low |
 | E3 | dout captured from q, then sae, rd and pre_n low | wr_en and pre_n low |
+
+sae rises with wl_en and only opens the sense window. The macro fires its sense amplifiers when
+sae is high and a replica column reports done, so the amplifiers need no edge of their own.
 
 A write sets its address, column and data at E0 while precharge still holds every bitline, and
 opens the wordline and the write driver one edge later. A late col_sel, address or data line then
@@ -95,12 +98,14 @@ pull the old column's floating bitline under the raised wordline and write the h
 write_skew writes word 1 beside word 0 with col_sel0, the address and the data 2 ns late, while d
 already holds the new data from the write before, and reads word 0 back.
 
-A read cannot wait an edge within its access time, so a, col_sel, pre_n and rd must settle before
-the delayed wl_en reaches the row gates. The read window is the time from wl_en at the macro pin
-to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the pin to its
-predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At ff_hot and
-1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew on the extracted slice, run of commit
-d5ddd0f), and the flow must hold a, col_sel, pre_n and rd within it of wl_en.
+A read cannot wait an edge within its access time, so a, col_sel, pre_n, rd and sae must settle
+before the delayed wl_en reaches the row gates. The read window is the time from wl_en at the
+macro pin to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the
+pin to its predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At
+ff_hot and 1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew on the extracted slice,
+run of commit d5ddd0f), and 0.569 ns at ss_cold (run of commit 00278c4). The flow holds those five
+lines within the window of wl_en at each Liberty corner, 0.149 ns at the fast one and 0.569 ns at
+the slow one.
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,
@@ -111,8 +116,16 @@ benches/seq_bench.sv checks sram_seq around the untimed model against the edge t
 with requests first seen at every clk4 edge after an access's E0, back-to-back reads and writes,
 idle gaps and resets in mid-access, and benches/seq_reset.sv fails on any unknown output after
 reset. flow/run.sh routes the sequencer and holds its outputs to the arrival windows with data
-checks: a, col_sel, pre_n and rd against wl_en for a read, and a, col_sel and d against wl_en and
-wr_en for a write.
+checks: a, col_sel, pre_n, rd and sae against wl_en for a read, and a, col_sel and d against wl_en
+and wr_en for a write. It also times every macro line from the clock at its own flop to its
+loaded pin (clock_to_output_ns), which must stay within the 1.6 ns that the transistor benches
+allow from the clk4 edge to the pins.
+
+clk4 runs at 200 MHz. At 400 MHz the sequencer did not close at the slow Liberty corner (ss,
+-40 C, 1.40 V), where a flop's clock to output and setup take about 2 ns of the 2.5 ns period.
+That leaves less than one loaded gate for the load enable of the line flops, which needs a gate
+from busy and one from cs, and the best of six attempts missed setup by 2.14 ns (doc/model.rst,
+Sequencer timing).
 
 Reset lowers wl_en, sae and wr_en at once, and returns pre_n and rd to idle at the second rising
 clk4 edge of the reset, a full period later, so precharge never turns on under a raised wordline.

@@ -4,7 +4,7 @@ arolow-sram code sweep: one read of 1 and one of 0 in bit 0 at the underdrive co
 * The run stops at 100 ns, before the sequencer's reset cases, which slice_read covers.
 * The other 15 cells of column 0 store 1, so they leak into blb, the reference of the read of 0,
 * which also times the access.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.6n
 
 aseq [vss_d vss_d vss_d vss_d vss_d vss_d vss_d q0_d]
 + [pre_n_d wl_en_d rd_d sae_d wr_en_d col_sel1_d col_sel0_d a4_d a3_d a2_d a1_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] sequencer

@@ -21,8 +21,8 @@
 vss vss 0 0
 
 * SEQUENCER BRIDGES
-* The deck defines the d_cosim model sequencer and its instance aseq. The 1.5 ns delay there and
-* the 0.2 ns ramp here put the 50% point of every line 1.6 ns after its clk4 edge, no earlier than
+* The deck defines the d_cosim model sequencer and its instance aseq. The 1.6 ns delay there and
+* the 0.2 ns ramp here put the 50% point of every line 1.7 ns after its clk4 edge, no earlier than
 * the routed sequencer's slowest output at the slow Liberty corner.
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p

@@ -1,7 +1,7 @@
 arolow-sram pattern: checkerboard and its inverse over all 32 words
 
 * clk4, the sequencer and the checker run inside Icarus.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern.vvp"] delay=1.6n
 .include macro_harness.spice
 .include ../spice/sram_core.spice
 

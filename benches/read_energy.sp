@@ -2,9 +2,9 @@ arolow-sram read energy: address-unique data written to all 32 words and read ba
 
 * Words 0 to 31 are written from E0 at 22.5 ns, one every 20 ns, and read at code 011 from 662.5 ns.
 * The code pins change to 000 in the middle of an idle access (1312.5 ns), and the words are read
-* again from 1322.5 ns. Each window starts 1.6 ns after its first read's E0 and spans 32 reads
+* again from 1322.5 ns. Each window starts 1.7 ns after its first read's E0 and spans 32 reads
 * with their precharge.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/unique.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/unique.vvp"] delay=1.6n
 .include macro_harness.spice
 
 aseq [q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
@@ -54,14 +54,14 @@ xbit7 bl14 blb14 bl15 blb15 sel0 sel0_n sel1 sel1_n pre_n_right wr_en_b sae_righ
 .tran 0.2n 1980n
 
 * CODE 011
-.meas tran control_charge integ i(vcontrol) from=664.1n to=1304.1n
-.meas tran predecode_charge integ i(vpredecode) from=664.1n to=1304.1n
-.meas tran enable_charge integ i(venable) from=664.1n to=1304.1n
-.meas tran row_gates_charge integ i(vrow_gates) from=664.1n to=1304.1n
-.meas tran replica_charge integ i(vreplica) from=664.1n to=1304.1n
-.meas tran underdrive_charge integ i(vunderdrive) from=664.1n to=1304.1n
-.meas tran array_charge integ i(varray) from=664.1n to=1304.1n
-.meas tran bits_charge integ i(vbits) from=664.1n to=1304.1n
+.meas tran control_charge integ i(vcontrol) from=664.2n to=1304.2n
+.meas tran predecode_charge integ i(vpredecode) from=664.2n to=1304.2n
+.meas tran enable_charge integ i(venable) from=664.2n to=1304.2n
+.meas tran row_gates_charge integ i(vrow_gates) from=664.2n to=1304.2n
+.meas tran replica_charge integ i(vreplica) from=664.2n to=1304.2n
+.meas tran underdrive_charge integ i(vunderdrive) from=664.2n to=1304.2n
+.meas tran array_charge integ i(varray) from=664.2n to=1304.2n
+.meas tran bits_charge integ i(vbits) from=664.2n to=1304.2n
 .meas tran energy_control_pj param='-control_charge*vdd/32*1e12'
 .meas tran energy_predecode_pj param='-predecode_charge*vdd/32*1e12'
 .meas tran energy_enable_pj param='-enable_charge*vdd/32*1e12'
@@ -74,13 +74,13 @@ xbit7 bl14 blb14 bl15 blb15 sel0 sel0_n sel1 sel1_n pre_n_right wr_en_b sae_righ
 .meas tran energy_pj param='energy_control_pj + energy_rows_pj + energy_array_pj + energy_bits_pj'
 
 * CODE 000
-.meas tran control_charge_000 integ i(vcontrol) from=1324.1n to=1964.1n
-.meas tran predecode_charge_000 integ i(vpredecode) from=1324.1n to=1964.1n
-.meas tran enable_charge_000 integ i(venable) from=1324.1n to=1964.1n
-.meas tran row_gates_charge_000 integ i(vrow_gates) from=1324.1n to=1964.1n
-.meas tran replica_charge_000 integ i(vreplica) from=1324.1n to=1964.1n
-.meas tran underdrive_charge_000 integ i(vunderdrive) from=1324.1n to=1964.1n
-.meas tran array_charge_000 integ i(varray) from=1324.1n to=1964.1n
-.meas tran bits_charge_000 integ i(vbits) from=1324.1n to=1964.1n
+.meas tran control_charge_000 integ i(vcontrol) from=1324.2n to=1964.2n
+.meas tran predecode_charge_000 integ i(vpredecode) from=1324.2n to=1964.2n
+.meas tran enable_charge_000 integ i(venable) from=1324.2n to=1964.2n
+.meas tran row_gates_charge_000 integ i(vrow_gates) from=1324.2n to=1964.2n
+.meas tran replica_charge_000 integ i(vreplica) from=1324.2n to=1964.2n
+.meas tran underdrive_charge_000 integ i(vunderdrive) from=1324.2n to=1964.2n
+.meas tran array_charge_000 integ i(varray) from=1324.2n to=1964.2n
+.meas tran bits_charge_000 integ i(vbits) from=1324.2n to=1964.2n
 .meas tran energy_underdrive_000_pj param='-underdrive_charge_000*vdd/32*1e12'
 .meas tran energy_000_pj param='-(control_charge_000 + predecode_charge_000 + enable_charge_000 + row_gates_charge_000 + replica_charge_000 + underdrive_charge_000 + array_charge_000 + bits_charge_000)*vdd/32*1e12'

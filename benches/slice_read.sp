@@ -5,7 +5,7 @@ arolow-sram slice read: access time, split at sense enable and wordline level of
 * edge, of a write of word 2 (127.3 ns).
 * The other 15 cells of column 0 store 1, so they leak into blb, the reference of the read of 0,
 * which also times the access.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.6n
 
 aseq [vss_d vss_d vss_d vss_d vss_d vss_d vss_d q0_d]
 + [pre_n_d wl_en_d rd_d sae_d wr_en_d col_sel1_d col_sel0_d a4_d a3_d a2_d a1_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] sequencer
@@ -54,8 +54,8 @@ aseq [vss_d vss_d vss_d vss_d vss_d vss_d vss_d q0_d]
 .meas tran wl_at_precharge_read find v(wl0) when v(pre_n_left)='vdd/2' td=107.3n fall=1
 .meas tran wl_at_header_read find v(wl0) when v(xrows.rd_hold)='vdd/2' td=107.3n fall=1
 .meas tran wl_at_precharge_write find v(wl1) when v(pre_n_left)='vdd/2' td=127.3n fall=1
-* The write's wordline must be up when the reset's fall of wl_en reaches the pin, 1.6 ns after
+* The write's wordline must be up when the reset's fall of wl_en reaches the pin, 1.7 ns after
 * rst_n falls, or the case tests nothing.
-.meas tran wl_at_reset_write find v(wl1) at=128.9n
+.meas tran wl_at_reset_write find v(wl1) at=129n
 .meas tran reset_write_wl_ratio param='wl_at_reset_write/vdd'
 .meas tran reset_wl_ratio param='max(max(wl_at_precharge_read, wl_at_header_read), wl_at_precharge_write)/vdd'

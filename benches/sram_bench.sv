@@ -282,8 +282,8 @@ module sram_bench (
                 access(1'b1, word[4:0], pattern(pass, word[4:0]));
             for (int word = 0; word < 32; word++) begin
                 real start;
-                // Output moves before E1 belong to the last access (q returning to idle).
-                start = $realtime + 1.5 * TQ;
+                // Output moves before E0 belong to the last access (q returning to idle).
+                start = $realtime + 0.5 * TQ;
                 fork
                     access(1'b0, word[4:0], '0);
                     check(pattern(pass, word[4:0]), start);

@@ -3,12 +3,14 @@ arolow-sram standby: array leakage with every wordline low and precharge on
 .include ../spice/row_decoder.spice
 .include ../spice/array.spice
 .include ../spice/column.spice
+.include ../spice/replica_column.spice
 
 * As in the other whole-array decks, the operating point goes straight to gmin stepping.
 .option noopiter
 
 * SUPPLIES
-* The array has its own source, so its current is read apart from the decoder's.
+* The array and the replica column have their own source, so their current is read apart from the
+* decoder's.
 varray vdd_array 0 {vdd}
 vperiphery vdd 0 {vdd}
 vss vss 0 0
@@ -28,10 +30,11 @@ rcode1 code1 vdd 1k
 rcode2 code2 vss 1k
 
 xrows a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vss row_decoder
++ rwl rbl done vdd vdd vdd vdd vdd vss row_decoder
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10
 + bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 pre_n_left pre_n_right vdd_array vss array
+xreplica rbl rblb rwl pre_n_left vdd_array vss replica_column
 .include state_array.spice
 
 .save i(varray) i(vperiphery)

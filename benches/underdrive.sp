@@ -1,5 +1,6 @@
 wordline underdrive of the row decoder over all eight codes
 .include ../spice/row_decoder.spice
+.include ../spice/replica_column.spice
 
 * KLU ran this deck, then with 256 load cells, at tt in 232 s of CPU against 332 s with the default
 * solver (signoff sim on commits beeb132 and 1851cdf), and every figure that a row reads stayed the
@@ -26,6 +27,8 @@ ven wl_en_src 0 pulse(0 {vdd} 1n 150p 150p 2.35n 10n)
 ren wl_en_src wl_en 2k
 vrd rd_src 0 pulse(0 {vdd} 1n 150p 150p 7.35n 10n)
 rrd rd_src rd 2k
+vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 7.35n 10n)
+rpre pre_src pre_n 2k
 vc0 code0_src 0 pwl(0 0 9.5n 0 9.65n {vdd} 19.5n {vdd} 19.65n 0 29.5n 0 29.65n {vdd} 39.5n {vdd} 39.65n 0 49.5n 0 49.65n {vdd} 59.5n {vdd} 59.65n 0 69.5n 0 69.65n {vdd})
 rc0 code0_src code0 2k
 vc1 code1_src 0 pwl(0 0 19.5n 0 19.65n {vdd} 39.5n {vdd} 39.65n 0 59.5n 0 59.65n {vdd})
@@ -34,7 +37,12 @@ vc2 code2_src 0 pwl(0 0 39.5n 0 39.65n {vdd})
 rc2 code2_src code2 2k
 
 * DECODER
-xdec a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+xdec a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl done
++ vdd vdd vdd vdd vdd 0 row_decoder
+
+* REPLICA COLUMN
+* Precharged except from rd's rise to its fall, as pre_n is in a read, so done closes each row.
+xreplica rbl rblb rwl pre_n vdd 0 replica_column
 
 * WORDLINE LOADS
 * Every access selects row 9, which carries its sixteen cells with their bitlines held at VDD and

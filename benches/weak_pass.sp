@@ -3,7 +3,7 @@ arolow-sram weak pass gate: split at sense enable of bit 0 with a slow bl pass g
 * Word 0 (row 0, column 0) is written 1 and read at E0 = 42.5 ns, then written 0 and read at 82.5 ns,
 * as in slice_read, on the schematic column with its estimated wire loads. The drawn slice cannot
 * carry the shift, because its extracted devices lose their names.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slice.vvp"] delay=1.6n
 
 aseq [vss_d vss_d vss_d vss_d vss_d vss_d vss_d q0_d]
 + [pre_n_d wl_en_d rd_d sae_d wr_en_d col_sel1_d col_sel0_d a4_d a3_d a2_d a1_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] sequencer

@@ -4,7 +4,7 @@ arolow-sram write skew and late reads: late lines at the pins of the slice of bi
 * 2 ns late (E0 = 82.5 ns). Word 0 is read after a read of word 3 (E0 = 122.5 ns), which times the
 * read window, then again after each further read of word 3 with a (162.5 ns), col_sel (202.5 ns),
 * pre_n (242.5 ns) and rd (282.5 ns) late by that window. The late copies are made in Icarus.
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/skew.vvp"] delay=1.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/skew.vvp"] delay=1.6n
 
 * SEQUENCER BRIDGES
 * wl_en, a1 and rd at the pins, the decoder's en_row, the predecode line pa0 and the header's gate

@@ -22,7 +22,7 @@ export FAST_LIB_FILES = $(SKY130_LIBS)/sky130_fd_sc_hd__ff_100C_1v95.lib
 override export LIB_FILES = $(SLOW_LIB_FILES)
 
 # SLOW CELLS
-# Every macro line must leave its flop and reach its pin within 1.6 ns at ss, -40 C and 1.4 V. There
+# Every macro line must leave its flop and reach its pin within 1.7 ns at ss, -40 C and 1.4 V. There
 # the set flops take 2.4 to 2.9 ns from clock to output, the set and reset flop 2.0 ns or more, and
 # the enable flop, which synthesis would take for a, col_sel and d, 1.8 ns into 20 fF.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
@@ -38,7 +38,7 @@ export READ_WINDOW_SLOW_NS = 0.569
 
 # PORTS
 # The macro lines leave their flops with no port buffer, which would add about 0.5 ns at the slow
-# corner to the 1.6 ns launch.
+# corner to the 1.7 ns launch.
 export BUFFER_PORTS_ARGS = -inputs
 
 # FLOORPLAN

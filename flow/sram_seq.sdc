@@ -30,11 +30,11 @@ set_output_delay {*}$outside -max 0.5 [get_ports {dout[*] ready valid}]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # LAUNCH DELAY
-# The transistor benches launch every macro line 1.6 ns after the clk4 edge, so each line must
-# reach its pin 1.6 ns after the mean clock arrival. The check falls on the next edge, hence the
+# The transistor benches launch every macro line 1.7 ns after the clk4 edge, so each line must
+# reach its pin 1.7 ns after the mean clock arrival. The check falls on the next edge, hence the
 # period, and the uncertainty is given back because launch and use share one edge.
 # flow/figures.tcl times each line from the clock at its own flop.
-set_output_delay {*}$outside -max [expr {$period - $uncertainty - 1.6}] \
+set_output_delay {*}$outside -max [expr {$period - $uncertainty - 1.7}] \
   [get_ports {pre_n wl_en rd sae wr_en col_sel[*] a[*] d[*]}]
 
 # SENSE AMPLIFIER OUTPUTS

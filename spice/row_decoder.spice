@@ -55,65 +55,50 @@ xpb3 pb_n3 done pb3 vdd_predecode vss nor2
 cpb3 pb3 vss 8f $ predecode line, 40 um
 
 * ROW GATES AND DRIVERS
-xrow0 pg0 pb0 in_n0 vdd_rows vss nand2
+xrow0 pg0 pb0 in_n0 vdd_rows vss row_gate
 xdrv0 in_n0 wl0 vwl vdd_rows vss wl_driver
-xrow1 pg1 pb0 in_n1 vdd_rows vss nand2
+xrow1 pg1 pb0 in_n1 vdd_rows vss row_gate
 xdrv1 in_n1 wl1 vwl vdd_rows vss wl_driver
-xrow2 pg2 pb0 in_n2 vdd_rows vss nand2
+xrow2 pg2 pb0 in_n2 vdd_rows vss row_gate
 xdrv2 in_n2 wl2 vwl vdd_rows vss wl_driver
-xrow3 pg3 pb0 in_n3 vdd_rows vss nand2
+xrow3 pg3 pb0 in_n3 vdd_rows vss row_gate
 xdrv3 in_n3 wl3 vwl vdd_rows vss wl_driver
-xrow4 pg0 pb1 in_n4 vdd_rows vss nand2
+xrow4 pg0 pb1 in_n4 vdd_rows vss row_gate
 xdrv4 in_n4 wl4 vwl vdd_rows vss wl_driver
-xrow5 pg1 pb1 in_n5 vdd_rows vss nand2
+xrow5 pg1 pb1 in_n5 vdd_rows vss row_gate
 xdrv5 in_n5 wl5 vwl vdd_rows vss wl_driver
-xrow6 pg2 pb1 in_n6 vdd_rows vss nand2
+xrow6 pg2 pb1 in_n6 vdd_rows vss row_gate
 xdrv6 in_n6 wl6 vwl vdd_rows vss wl_driver
-xrow7 pg3 pb1 in_n7 vdd_rows vss nand2
+xrow7 pg3 pb1 in_n7 vdd_rows vss row_gate
 xdrv7 in_n7 wl7 vwl vdd_rows vss wl_driver
-xrow8 pg0 pb2 in_n8 vdd_rows vss nand2
+xrow8 pg0 pb2 in_n8 vdd_rows vss row_gate
 xdrv8 in_n8 wl8 vwl vdd_rows vss wl_driver
-xrow9 pg1 pb2 in_n9 vdd_rows vss nand2
+xrow9 pg1 pb2 in_n9 vdd_rows vss row_gate
 xdrv9 in_n9 wl9 vwl vdd_rows vss wl_driver
-xrow10 pg2 pb2 in_n10 vdd_rows vss nand2
+xrow10 pg2 pb2 in_n10 vdd_rows vss row_gate
 xdrv10 in_n10 wl10 vwl vdd_rows vss wl_driver
-xrow11 pg3 pb2 in_n11 vdd_rows vss nand2
+xrow11 pg3 pb2 in_n11 vdd_rows vss row_gate
 xdrv11 in_n11 wl11 vwl vdd_rows vss wl_driver
-xrow12 pg0 pb3 in_n12 vdd_rows vss nand2
+xrow12 pg0 pb3 in_n12 vdd_rows vss row_gate
 xdrv12 in_n12 wl12 vwl vdd_rows vss wl_driver
-xrow13 pg1 pb3 in_n13 vdd_rows vss nand2
+xrow13 pg1 pb3 in_n13 vdd_rows vss row_gate
 xdrv13 in_n13 wl13 vwl vdd_rows vss wl_driver
-xrow14 pg2 pb3 in_n14 vdd_rows vss nand2
+xrow14 pg2 pb3 in_n14 vdd_rows vss row_gate
 xdrv14 in_n14 wl14 vwl vdd_rows vss wl_driver
-xrow15 pg3 pb3 in_n15 vdd_rows vss nand2
+xrow15 pg3 pb3 in_n15 vdd_rows vss row_gate
 xdrv15 in_n15 wl15 vwl vdd_rows vss wl_driver
 
 * REPLICA WORDLINE
-* rwl's path copies a real row's: a gated predecode stage with its line, a pb line that done pulls
-* low, a row gate and a driver on vwl. It opens only while rd_hold is high, so writes never raise
-* it. Its load is a real wordline's, the three active replica cells and thirteen cells with floating
-* bitlines with the wordline wire, so it rises like the selected wordline at every code and corner.
+* rwl's path copies a real row's: a gated predecode stage, a pb line that done pulls low, a row
+* gate and a driver on vwl. It opens only while rd_hold is high, so writes never raise it. It sits
+* beside the replica column and carries only its active cells, so it rises ahead of the far end
+* of the selected wordline, which the replica column pays for with fewer active cells.
 xrep_pgn rd_hold en_row rep_pg_n vdd_replica vss nand2
 xrep_pg rep_pg_n rep_pg vdd_replica vss inverter
-crep_pg rep_pg vss 8f $ as a predecode line, 40 um
 xrep_pb vss done rep_pb vdd_replica vss nor2
-crep_pb rep_pb vss 8f $ as a predecode line, 40 um
-xrep_row rep_pg rep_pb rep_in_n vdd_replica vss nand2
+xrep_row rep_pg rep_pb rep_in_n vdd_replica vss row_gate
 xrep_drv rep_in_n rwl vwl vdd_replica vss wl_driver
-xrwl_load0 rwl_bl0 rwl_blb0 rwl vdd_replica vss bitcell
-xrwl_load1 rwl_bl1 rwl_blb1 rwl vdd_replica vss bitcell
-xrwl_load2 rwl_bl2 rwl_blb2 rwl vdd_replica vss bitcell
-xrwl_load3 rwl_bl3 rwl_blb3 rwl vdd_replica vss bitcell
-xrwl_load4 rwl_bl4 rwl_blb4 rwl vdd_replica vss bitcell
-xrwl_load5 rwl_bl5 rwl_blb5 rwl vdd_replica vss bitcell
-xrwl_load6 rwl_bl6 rwl_blb6 rwl vdd_replica vss bitcell
-xrwl_load7 rwl_bl7 rwl_blb7 rwl vdd_replica vss bitcell
-xrwl_load8 rwl_bl8 rwl_blb8 rwl vdd_replica vss bitcell
-xrwl_load9 rwl_bl9 rwl_blb9 rwl vdd_replica vss bitcell
-xrwl_load10 rwl_bl10 rwl_blb10 rwl vdd_replica vss bitcell
-xrwl_load11 rwl_bl11 rwl_blb11 rwl vdd_replica vss bitcell
-xrwl_load12 rwl_bl12 rwl_blb12 rwl vdd_replica vss bitcell
-crwl rwl vss 13f $ as the wordline wire, 64 um
+crwl rwl vss 2f $ across the replica column, 10 um
 
 * DETECTOR
 * done rises when rbl has fallen to the detector's threshold, and falls when precharge restores rbl

@@ -43,7 +43,7 @@ def test_unique_code_changes_only_while_rd_is_low(tmp_path):
     assert run_bench(tmp_path, "UNIQUE")["code_changes_in_read"] == 0
 
 
-@pytest.mark.parametrize("delay, margin", [(0.5, 4.5), (2.0, 3.0)])
+@pytest.mark.parametrize("delay, margin", [(0.5, 14.5), (2.0, 13.0)])
 def test_capture_margin_follows_output_delay(tmp_path, delay, margin):
-    # sae rises at E1, one clk4 period after E0, and capture is at E3, two periods later.
+    # sae rises at E0, and capture is at E3, three 5 ns periods later.
     assert run_bench(tmp_path, f"Q_DELAY={delay}")["capture_margin_ns"] == pytest.approx(margin, abs=1e-3)

@@ -8,26 +8,26 @@ C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=a}
 C {devices/opin.sym} -200 40 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1P W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {P/N 1.0/0.5: fanout 6 into the output stage} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M1N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {P/N 0.5/0.42: fanout 4 into the output stage} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M1N W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l5 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l6 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2P W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M2P W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {P 4.0: 60 fF at ss, -20 C, 1.4 V; half the first cut, for read energy} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M2N W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {P 2.0: a control line of about 60 fF; each read switches pre_n, sae and the selects, so the buffers are sized for read energy} 760 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M2N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l14 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {N 2.0} 1060 50 0 0 0.2 0.2 {}
+T {N 1.0} 1060 50 0 0 0.2 0.2 {}

@@ -43,6 +43,6 @@ module ideal_memory;
 
     always @(negedge sae) #0.5 q = '0;
 
-    initial #1400 $finish;
+    initial #2800 $finish;
 
 endmodule

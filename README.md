@@ -118,7 +118,7 @@ idle gaps and resets in mid-access, and benches/seq_reset.sv fails on any unknow
 reset. flow/run.sh routes the sequencer and holds its outputs to the arrival windows with data
 checks: a, col_sel, pre_n, rd and sae against wl_en for a read, and a, col_sel and d against wl_en
 and wr_en for a write. It also times every macro line from the clock at its own flop to its
-loaded pin (clock_to_output_ns), which must stay within the 1.6 ns that the transistor benches
+loaded pin (clock_to_output_ns), which must stay within the 1.7 ns that the transistor benches
 allow from the clk4 edge to the pins.
 
 clk4 runs at 200 MHz. At 400 MHz the sequencer did not close at the slow Liberty corner (ss,

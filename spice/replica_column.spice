@@ -1,14 +1,15 @@
 .subckt replica_column rbl rblb rwl pre_n vdd vss
 
 * ACTIVE CELLS
-* Two replica cells on rwl pull rbl twice as fast as a cell pulls its bitline, so rbl reaches the
-* detector's threshold while the selected bitline has fallen by only a few hundred mV.
+* Three replica cells on rwl pull rbl three times as fast as a cell pulls its bitline, so rbl
+* reaches the detector's threshold while the selected bitline has fallen by a few hundred mV.
+* Four left 232 mV of split at sf_cold and -20 C against the 240 mV that twenty offset sigmas need.
 xcell0 rbl rblb rwl vdd vss replica_cell
 xcell1 rbl rblb rwl vdd vss replica_cell
+xcell2 rbl rblb rwl vdd vss replica_cell
 
 * IDLE CELLS
 * Wordline on vss. Each leaks toward 0, as the worst stored pattern of a real column does.
-xcell2 rbl rblb vss vdd vss replica_cell
 xcell3 rbl rblb vss vdd vss replica_cell
 xcell4 rbl rblb vss vdd vss replica_cell
 xcell5 rbl rblb vss vdd vss replica_cell

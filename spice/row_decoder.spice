@@ -38,20 +38,20 @@ xpgn3 pa3 en_row pg_n3 vdd_enable vss nand2
 xpg3 pg_n3 pg3 vdd_enable vss inverter
 cpg3 pg3 vss 8f $ predecode line, 40 um
 
-* PREDECODER A3 A4, CLOSED BY DONE
-* done pulls every pb line low once the replica bitline has fallen to the detector's threshold,
+* PREDECODER A3 A4, CLOSED BY TRIP
+* trip pulls every pb line low once the replica bitline has fallen to the detector's threshold,
 * which closes the selected row two gates later. The lines stay low until precharge restores rbl.
 xpbn0 a3_n a4_n pb_n0 vdd_predecode vss nand2
-xpb0 pb_n0 done pb0 vdd_predecode vss nor2
+xpb0 pb_n0 trip pb0 vdd_predecode vss nor2
 cpb0 pb0 vss 8f $ predecode line, 40 um
 xpbn1 a3 a4_n pb_n1 vdd_predecode vss nand2
-xpb1 pb_n1 done pb1 vdd_predecode vss nor2
+xpb1 pb_n1 trip pb1 vdd_predecode vss nor2
 cpb1 pb1 vss 8f $ predecode line, 40 um
 xpbn2 a3_n a4 pb_n2 vdd_predecode vss nand2
-xpb2 pb_n2 done pb2 vdd_predecode vss nor2
+xpb2 pb_n2 trip pb2 vdd_predecode vss nor2
 cpb2 pb2 vss 8f $ predecode line, 40 um
 xpbn3 a3 a4 pb_n3 vdd_predecode vss nand2
-xpb3 pb_n3 done pb3 vdd_predecode vss nor2
+xpb3 pb_n3 trip pb3 vdd_predecode vss nor2
 cpb3 pb3 vss 8f $ predecode line, 40 um
 
 * ROW GATES AND DRIVERS
@@ -89,22 +89,25 @@ xrow15 pg3 pb3 in_n15 vdd_rows vss row_gate
 xdrv15 in_n15 wl15 vwl vdd_rows vss wl_driver
 
 * REPLICA WORDLINE
-* rwl's path copies a real row's: a gated predecode stage, a pb line that done pulls low, a row
+* rwl's path copies a real row's: a gated predecode stage, a pb line that trip pulls low, a row
 * gate and a driver on vwl. It opens only while rd_hold is high, so writes never raise it. It sits
-* beside the replica column and carries only its active cells, so it rises ahead of the far end
-* of the selected wordline, which the replica column pays for with fewer active cells.
+* beside the replica column and carries only its active cells and the done gate, so a small
+* inverter on vwl drives it, with the same load per micron of pull-up as a wordline driver.
 xrep_pgn rd_hold en_row rep_pg_n vdd_replica vss nand2
 xrep_pg rep_pg_n rep_pg vdd_replica vss inverter
-xrep_pb vss done rep_pb vdd_replica vss nor2
-xrep_row rep_pg rep_pb rep_in_n vdd_replica vss row_gate
-xrep_drv rep_in_n rwl vwl vdd_replica vss wl_driver
+xrep_pb vss trip rep_pb vdd_replica vss nor2
+xrep_row rep_pg rep_pb rep_in_n vdd_replica vss nand2
+xrep_drv rep_in_n rwl vwl vss inverter
 crwl rwl vss 2f $ across the replica column, 10 um
 
 * DETECTOR
-* done rises when rbl has fallen to the detector's threshold, and falls when precharge restores rbl
-* at E3. It reaches the pb lines, the rwl path and the sense gates in control.
-xdet rbl done vdd_replica vss detector
-cdone done vss 10f $ to the predecoder and across to control, 50 um
+* trip rises when rbl has fallen to the detector's threshold and closes the rows. done follows once
+* rwl is down as well, so the sense amplifiers fire only after the row has closed and the data
+* lines have caught up with the bitlines. Both fall when precharge restores rbl at E3.
+xdet rbl trip vdd_replica vss detector
+ctrip trip vss 6f $ along the predecoder, 30 um
+xdone rbl rwl done vdd_replica vss nor2
+cdone done vss 10f $ across to control, 50 um
 
 * RD HOLD
 * rd_hold follows rd up at once but falls only four delay cells after the delayed wl_en, once the

@@ -22,9 +22,9 @@ SPLITS_MV = (50, 100, 200, 400, 800)
 OFFSET_SEEDS = range(1, 11)
 OFFSET_STEPS = 12
 
-# The sequencer's bridges put a line's 50% point 1.2 ns after its clk4 edge (1.1 ns of delay and
+# The sequencer's bridges put a line's 50% point 1.6 ns after its clk4 edge (1.5 ns of delay and
 # half of a 0.2 ns ramp), in the model as in every bench. Each block run starts at such a bridge.
-T_LINE = 1.2
+T_LINE = 1.6
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|failed!|no such vector|could not find", re.I)
@@ -33,6 +33,18 @@ TROUBLE = re.compile(r"^\s*(error|fatal)\b|timestep too small|failed!|no such ve
 def flat_cells(text):
     """Nodes inside the extracted slice are named xcell0_q, not xcell0.q."""
     return re.sub(r"(xslice\.xcell\d+)\.", r"\1_", text) if "xcell0_q" in Path(NETLIST).read_text() else text
+
+
+# Decks are inlined without their copy of column_slice, so that the netlist's extracted one is used.
+def inline(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if not match:
+            lines.append(line)
+        elif (target := (path.parent / match[1]).resolve()) != (ROOT / "spice/column_slice.spice").resolve():
+            lines += inline(target)
+    return lines
 
 
 def ngspice(name, body, header=HEADER):
@@ -57,146 +69,137 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
-# ROW AND SPLIT
-# Control buffers and row decoder from wl_en, rd and pre_n at the bridges to wordline 0, which
-# carries the extracted slice, fifteen more cells and its wire, at every code: the wordline's
-# rise to 50%, the read pulse, the level halfway through it, and the split at its end. The split
-# over the pulse is the cell's read current over the line capacitance.
-# sae stays low here, so the run also gives the turn, the wordline's rise to q falling through the
-# isolation pfets alone. Where q holds, turn reads 1000 ns and sae times the read.
-def row_runs():
-    state = [f".ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={VDD}"]
-    state += [f".ic v(xslice.xcell{row}.q)={VDD} v(xslice.xcell{row}.qb)=0" for row in range(1, 16)]
-    wordlines = " ".join(f"wl{row}" for row in range(16))
+# READ CHAIN
+# The slice's own harness (control, row decoder, replica column, loads and the extracted slice)
+# with its bridges replaced by sources, so the read of 0 runs at each code from one edge of
+# pre_n, wl_en, rd and sae at the pins, all at 50% at 1.1 ns. wl_en falls at E1, 5 ns later.
+# Each code gives the wordline's and rwl's rise to half their peak, the replica's discharge from
+# the wordline's rise to done, done to the latch tails, the read pulse and the split at the tail.
+# The rate is that split over the time the wordline was up before the tail.
+BRIDGES = re.compile(r"^(\.model\s+to_(analog|digital)|adac|aadc)\b", re.I)
+
+
+def harness():
+    lines, dropped, bridge = [], 0, False
+    for line in inline(ROOT / "benches/slice_harness.spice"):
+        if BRIDGES.match(line) or (bridge and line.startswith("+")):
+            bridge, dropped = True, dropped + 1
+            continue
+        bridge = False
+        lines.append(line)
+    if dropped < 4:
+        sys.exit("model_fit: benches/slice_harness.spice no longer has the bridges that the chain run replaces")
+    lines += inline(ROOT / "benches/slice_column0.spice") + inline(ROOT / "benches/state_slice.spice")
+    return flat_cells("\n".join(lines))
+
+
+def chain_runs():
+    low = ["wr_en", "col_sel1", "a1", "a2", "a3", "a4", "d0"]
     body = f"""
-.include "{ROOT}/spice/control.spice"
-.include "{ROOT}/spice/row_decoder.spice"
-.param code=3
-.param code_bit0='code - 2*floor(code/2)' code_bit1='floor(code/2) - 2*floor(code/4)' code_bit2='floor(code/4)'
-vdd vdd 0 {VDD}
-vss vss 0 0
-vwl_en wl_en_s 0 pwl(0 0 1n 0 1.2n {VDD} 3.5n {VDD} 3.7n 0)
-vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD} 3.5n {VDD} 3.7n 0)
-vpre pre_s 0 pwl(0 0 1n 0 1.2n {VDD})
-vcol_sel0 col_sel0_s 0 pwl(0 0 1n 0 1.2n {VDD})
-rwl_en wl_en_s wl_en 2k
-rrd rd_s rd 2k
-rpre pre_s pre_n 2k
-rcol_sel0 col_sel0_s col_sel0 2k
-rsae sae vss 2k
-rwr_en wr_en vss 2k
-rcol_sel1 col_sel1 vss 2k
-ra1 a1 vss 2k
-ra2 a2 vss 2k
-ra3 a3 vss 2k
-ra4 a4 vss 2k
-rd0 d0 vss 2k
-vcode0 code0_s 0 {{{VDD}*code_bit0}}
-vcode1 code1_s 0 {{{VDD}*code_bit1}}
-vcode2 code2_s 0 {{{VDD}*code_bit2}}
-rcode0 code0_s code0 1k
-rcode1 code1_s code1 1k
-rcode2 code2_s code2 1k
-xcontrol pre_n wl_en rd sae wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
-+ sel0 sel0_n sel1 sel1_n vdd vss control
-xrows a1 a2 a3 a4 wl_en_b rd_b code0 code1 code2 {wordlines} vdd vss row_decoder
-xslice bl0 blb0 {wordlines} pre_n_left sel0 sel0_n dl0 dlb0 wr_en_b d0 sae_left q0 vdd vss column_slice
-{"".join(f"xcell{column} vdd vdd wl0 vdd vss bitcell{chr(10)}" for column in range(1, 16))}
-{"".join(f"cwl{row} wl{row} vss 13f{chr(10)}" for row in range(16))}
-{flat_cells(chr(10).join(state))}
-.option klu
+.param vdd={VDD}
+{harness()}
+vpre pre_n_s 0 pwl(0 0 1n 0 1.2n {VDD})
+vwl_en wl_en_s 0 pwl(0 0 1n 0 1.2n {VDD} 6n {VDD} 6.2n 0)
+vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD})
+vsae sae_s 0 pwl(0 0 1n 0 1.2n {VDD})
+vcol_sel0 col_sel0_s 0 {VDD}
+{"".join(f"v{name} {name}_s 0 0{chr(10)}" for name in low)}
+.save v(wl_en_s) v(sae_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(dl0) v(dlb0) v(q0)
 .control
 {"".join(f'''alterparam code={code}
 reset
-tran 5p 6n
-meas tran rise{code} when v(wl0)={0.4 * VDD} rise=1
-meas tran fall{code} when v(wl0)={0.4 * VDD} fall=1
-let middle{code} = 0.5 * (rise{code} + fall{code})
-meas tran level{code} find v(wl0) at=$&middle{code}
+tran 5p 8n
+meas tran level{code} max v(wl0) from=1n to=8n
+meas tran replica{code} max v(rwl) from=1n to=8n
 let half{code} = 0.5 * level{code}
+let rhalf{code} = 0.5 * replica{code}
 meas tran row{code} trig v(wl_en_s) val={VDD / 2} rise=1 targ v(wl0) val=$&half{code} rise=1
+meas tran rwl{code} trig v(wl_en_s) val={VDD / 2} rise=1 targ v(rwl) val=$&rhalf{code} rise=1
+meas tran detect{code} trig v(wl0) val=$&half{code} rise=1 targ v(done) val={VDD / 2} rise=1
 meas tran pulse{code} trig v(wl0) val=$&half{code} rise=1 targ v(wl0) val=$&half{code} fall=1
+meas tran sae{code} trig v(done) val={VDD / 2} rise=1 targ v(sae_left) val={VDD / 2} rise=1
+meas tran open{code} trig v(sae_s) val={VDD / 2} rise=1 targ v(xcontrol.sae_b) val={VDD / 2} rise=1
+meas tran up{code} when v(wl0)=$&half{code} rise=1
 meas tran down{code} when v(wl0)=$&half{code} fall=1
-meas tran dl{code} find v(dl0) at=$&down{code}
-meas tran dlb{code} find v(dlb0) at=$&down{code}
-meas tran low{code} min v(q0) from=1.5n to=6n
-if low{code} < {VDD / 2}
-meas tran turn{code} trig v(wl0) val=$&half{code} rise=1 targ v(q0) val={VDD / 2} fall=1
-else
-let turn{code} = 1e-6
-print turn{code}
-end
+meas tran tail{code} when v(sae_left)={VDD / 2} rise=1
+meas tran dl{code} find v(dl0) at=$&tail{code}
+meas tran dlb{code} find v(dlb0) at=$&tail{code}
+meas tran held{code} find v(q0) at=$&tail{code}
+meas tran latch{code} trig v(sae_left) val={VDD / 2} rise=1 targ v(q0) val={VDD / 2} fall=1
 destroy all
 ''' for code in CODES)}
 quit
 .endc
 """
-    values = ngspice("row", body)
-    levels = need(values, [f"level{code}" for code in CODES], "row")
-    rows = [1e9 * value for value in need(values, [f"row{code}" for code in CODES], "row")]
-    pulses = [1e9 * value for value in need(values, [f"pulse{code}" for code in CODES], "row")]
-    splits = [dlb - dl for dl, dlb in zip(need(values, [f"dl{code}" for code in CODES], "row"),
-                                          need(values, [f"dlb{code}" for code in CODES], "row"))]
-    rates = [1e3 * split / pulse for split, pulse in zip(splits, pulses)]
-    turns = [1e9 * value for value in need(values, [f"turn{code}" for code in CODES], "row")]
-    return levels, rows, pulses, rates, turns
+    values = ngspice("chain", body)
+
+    def each(name, scale=1e9):
+        return [scale * value for value in need(values, [f"{name}{code}" for code in CODES], "chain")]
+
+    levels, replicas = each("level", 1), each("replica", 1)
+    rows, rwls, detects, pulses = each("row"), each("rwl"), each("detect"), each("pulse")
+    saes, opens, latches = each("sae"), each("open"), each("latch")
+    ups, downs, tails, held = each("up"), each("down"), each("tail"), each("held", 1)
+    splits = [1e3 * (dlb - dl) for dl, dlb in zip(each("dl", 1), each("dlb", 1))]
+
+    # The model fires the tails at the later of sae and done, and takes q from the latch alone.
+    for code in CODES:
+        if ups[code] + detects[code] < 1.1 + opens[code]:
+            sys.exit(f"model_fit: done rose before sae opened the sense gates at code {code}")
+        if held[code] < VDD / 2:
+            sys.exit(f"model_fit: q fell before the latch tails rose at code {code}")
+        if splits[code] <= 0:
+            sys.exit(f"model_fit: no split at the latch tail at code {code}")
+    rates = [split / (min(tail, down) - up) for split, tail, down, up in zip(splits, tails, downs, ups)]
+    return {"level": levels, "replica": replicas, "row": rows, "rwl": rwls, "detect": detects, "pulse": pulses,
+            "sae": saes, "open": opens, "split": splits, "rate": rates, "latch": latches}
 
 
-# SENSE
-# The sae buffer with its wire and the eight amplifiers it drives; the one under test sees dl
-# below dlb by each split and resolves q low.
-def sense_runs():
+# LATCH
+# The sense gate of control fires sae_left into the slice's amplifier and three more, from done
+# with sae already high. The slice is extracted in sign-off runs, and its amplifier's wire slows
+# the latch against the schematic's. Precharge is off, the leg on, and dl is driven below dlb by
+# each split, so the amplifier resolves q low.
+def latch_runs():
+    state = [f".ic v(xslice.xcell{row}.q)={VDD} v(xslice.xcell{row}.qb)=0" for row in range(16)]
     body = f"""
+.include "{ROOT}/spice/control.spice"
 .param split=0.1
 vdd vdd 0 {VDD}
 vss vss 0 0
-vsae sae_s 0 pwl(0 0 2n 0 2.2n {VDD})
-rsae sae_s sae 2k
-xbuffer sae sae_left vdd vss buffer
-csae sae_left vss 8f
-{''.join(f'xload{k} vdd vdd sae_left q{k} vdd vss sense_amp{chr(10)}' for k in range(1, 8))}
+vdone done 0 pwl(0 0 2n 0 2.1n {VDD})
+xcontrol vdd vss vdd vdd done vss vdd vss pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
++ sel0 sel0_n sel1 sel1_n vdd vss control
+xslice bl blb {" ".join(["vss"] * 16)} vdd vdd vss dl dlb vss vss sae_left q vdd vss column_slice
+{"".join(f"xload{k} vdd vdd sae_left q{k} vdd vss sense_amp{chr(10)}" for k in range(1, 4))}
+{"".join(f"xload{k} vdd vdd sae_right q{k} vdd vss sense_amp{chr(10)}" for k in range(4, 8))}
 vdl dl_s 0 pwl(0 {VDD} 1n {VDD} 1.2n {{{VDD}-split}})
 rdl dl_s dl 1k
 rdlb dlb vdd 1k
-cdl dl vss 5f
-cdlb dlb vss 5f
-xsense dl dlb sae_left q vdd vss sense_amp
 cq q vss 5f
+{flat_cells(chr(10).join(state))}
 .control
-{''.join(f'''alterparam split={split / 1000}
+{"".join(f'''alterparam split={split / 1000}
 reset
 tran 2p 5n
-meas tran sae{index} trig v(sae_s) val={VDD / 2} rise=1 targ v(sae_left) val={VDD / 2} rise=1
 meas tran resolve{index} trig v(sae_left) val={VDD / 2} rise=1 targ v(q) val={VDD / 2} fall=1
 destroy all
 ''' for index, split in enumerate(SPLITS_MV))}
 quit
 .endc
 """
-    values = ngspice("sense", body)
-    saes = [1e9 * value for value in need(values, [f"sae{index}" for index in range(len(SPLITS_MV))], "sense")]
-    resolves = [1e9 * value for value in need(values, [f"resolve{index}" for index in range(len(SPLITS_MV))], "sense")]
+    values = ngspice("latch", body)
+    resolves = [1e9 * value for value in need(values, [f"resolve{index}" for index in range(len(SPLITS_MV))], "latch")]
     # Least squares of resolve = t_latch + tau_latch * ln(vdd / split).
     logs = [math.log(1000 * VDD / split) for split in SPLITS_MV]
     mean_log, mean_resolve = sum(logs) / len(logs), sum(resolves) / len(resolves)
     tau = sum((x - mean_log) * (y - mean_resolve) for x, y in zip(logs, resolves)) / sum((x - mean_log) ** 2 for x in logs)
-    return sum(saes) / len(saes), mean_resolve - tau * mean_log, tau
+    return mean_resolve - tau * mean_log, tau
 
 
 # SLICE
 # The reference: code_sweep's read of 0 on the extracted slice, inlined here so that it runs on
-# this corner's netlist. Its own copy of column_slice is left out, so the extracted one is used.
-def inline(path):
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if not match:
-            lines.append(line)
-        elif (target := (path.parent / match[1]).resolve()) != (ROOT / "spice/column_slice.spice").resolve():
-            lines += inline(target)
-    return lines
-
-
+# this corner's netlist.
 def slice_run(code):
     (RUN / "slice.vvp").unlink(missing_ok=True)
     (RUN / "slice.vvp").symlink_to(ROOT / "build/cosim/slice.vvp")
@@ -204,7 +207,7 @@ def slice_run(code):
     text = text.replace('"$ROOT/build/cosim/slice.vvp"', '"./slice.vvp"')
     text = re.sub(r"(?m)^\.param code=3$", f".param code={code}", text)
     values = ngspice("slice", f".param vdd={VDD}\n" + flat_cells(text))
-    return need(values, ["access_ns", "cm_drop_mv"], "slice")
+    return need(values, ["access_ns", "cm_drop_mv", "split_mv"], "slice")
 
 
 # OFFSET
@@ -346,23 +349,30 @@ def refused_codes():
 
 if __name__ == "__main__":
     code = 3
-    levels, rows, pulses, rates, turns = row_runs()
-    t_sae, t_latch, tau_latch = sense_runs()
-    parameters = {"vdd": VDD, "t_line": T_LINE, "t_sae": t_sae, "t_latch": t_latch, "tau_latch": tau_latch}
-    parameters |= {f"row{k}": rows[k] for k in CODES} | {f"pulse{k}": pulses[k] for k in CODES} | {f"rate{k}": rates[k] for k in CODES}
-    parameters |= {f"turn{k}": turns[k] for k in CODES}
-    extracted, drop_mv = slice_run(code)
+    chain = chain_runs()
+    t_latch, tau_latch = latch_runs()
+    parameters = {"vdd": VDD, "t_line": T_LINE, "t_open": sum(chain["open"]) / len(CODES),
+                  "t_sae": sum(chain["sae"]) / len(CODES), "t_latch": t_latch, "tau_latch": tau_latch}
+    for name in ("row", "detect", "pulse", "rate"):
+        parameters |= {f"{name}{k}": chain[name][k] for k in CODES}
+    extracted, drop_mv, slice_split = slice_run(code)
     offsets = offset_runs(drop_mv)
     offset_rms, parameters["sigma_offset"] = offset_bound(offsets)
     model = model_run(parameters, code)
     refused = refused_codes()
+
     for name, value in parameters.items():
         print(f"{name} = {value:.5g}")
     for k in CODES:
-        print(f"wl_ratio{k} = {levels[k] / VDD:.4f}")
-        print(f"split{k}_mv = {rates[k] * pulses[k]:.1f}")
+        print(f"wl_ratio{k} = {chain['level'][k] / VDD:.4f}")
+        print(f"rwl_ratio{k} = {chain['replica'][k] / VDD:.4f}")
+        print(f"rwl{k}_ns = {chain['rwl'][k]:.4f}")
+        print(f"sae{k}_ns = {chain['sae'][k]:.4f}")
+        print(f"split{k}_mv = {chain['split'][k]:.1f}")
+        print(f"latch{k}_ns = {chain['latch'][k]:.4f}")
     print(f"model_access_ns = {model:.4f}")
     print(f"slice_access_ns = {extracted:.4f}")
+    print(f"slice_split_mv = {slice_split:.1f}")
     print(f"error_pct = {100 * abs(model - extracted) / extracted:.3f}")
     print(f"cm_drop_mv = {drop_mv:.1f}")
     for seed, offset in zip(OFFSET_SEEDS, offsets):

@@ -15,7 +15,7 @@ module fit_tb;
 
     sram_model macro (.clk4, .rst_n, .cs, .we, .addr, .din, .code, .dout, .ready, .valid);
 
-    always #1.25 clk4 = !clk4;
+    always #2.5 clk4 = !clk4;
 
     task automatic request(input logic write, input logic [4:0] word, input logic [7:0] data);
         @(negedge clk4);
@@ -46,7 +46,7 @@ module fit_tb;
     end
 
     initial begin
-        #200;
+        #400;
         $fatal(1, "fit_tb: the read never completed");
     end
 

@@ -3,7 +3,7 @@
 
 module records_tb;
 
-    localparam real T_CLOCK = 2.5;  // ns, clk4 period
+    localparam real T_CLOCK = 5.0;  // ns, clk4 period
     localparam int  SHOWN = 10;     // errors printed in full
 
     logic       clk4 = 1'b0;

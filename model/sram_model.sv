@@ -19,17 +19,18 @@ module sram_model (
     // corner. Without a file the model is untimed: q follows sae at once and no code is refused.
     real vdd          = 1.8;  // V
     real t_line       = 0.0;  // ns, clk4 edge to a control line at the macro pins
-    real t_sae        = 0.0;  // ns, sae at the pin to sae at the sense amplifiers
-    real t_latch      = 0.0;  // ns, sense amplifier's sae to q at a split of vdd
+    real t_open       = 0.0;  // ns, sae at the pin to the sense gates
+    real t_sae        = 0.0;  // ns, done to the latch tails
+    real t_latch      = 0.0;  // ns, latch tail to q at a split of vdd
     real tau_latch    = 0.0;  // ns, latch regeneration time constant
     real sigma_offset = 0.0;  // mV, sense amplifier offset sigma
     real row [8];             // ns, wl_en at the pin to the selected wordline at 50%, each code
+    real detect [8];          // ns, wordline at 50% to done, each code
     real pulse [8];           // ns, read pulse, wordline up to wordline down at 50%, each code
-    real rate [8];            // mV/ns, cell read current over the line capacitance at each code
-    real turn [8];            // ns, wordline up to q falling with sae still low, each code
+    real rate [8];            // mV/ns, cell read current over the line capacitance, each code
     bit  timed = 1'b0;
 
-    localparam real T_CLOCK = 2.5;  // ns, clk4 period; dout is captured 3 periods after E0
+    localparam real T_CLOCK = 5.0;  // ns, clk4 period; dout is captured 3 periods after E0
 
     initial begin : load
         string  file;
@@ -39,9 +40,9 @@ module sram_model (
 
         foreach (rate[k]) begin
             row[k] = 0.0;
+            detect[k] = 0.0;
             pulse[k] = 0.0;
             rate[k] = 1.0e6;
-            turn[k] = 1.0e3;
         end
         if ($value$plusargs("params=%s", file)) begin
             handle = $fopen(file, "r");
@@ -52,6 +53,7 @@ module sram_model (
                 case (name)
                     "vdd":          vdd = value;
                     "t_line":       t_line = value;
+                    "t_open":       t_open = value;
                     "t_sae":        t_sae = value;
                     "t_latch":      t_latch = value;
                     "tau_latch":    tau_latch = value;
@@ -64,6 +66,14 @@ module sram_model (
                     "row5":         row[5] = value;
                     "row6":         row[6] = value;
                     "row7":         row[7] = value;
+                    "detect0":      detect[0] = value;
+                    "detect1":      detect[1] = value;
+                    "detect2":      detect[2] = value;
+                    "detect3":      detect[3] = value;
+                    "detect4":      detect[4] = value;
+                    "detect5":      detect[5] = value;
+                    "detect6":      detect[6] = value;
+                    "detect7":      detect[7] = value;
                     "pulse0":       pulse[0] = value;
                     "pulse1":       pulse[1] = value;
                     "pulse2":       pulse[2] = value;
@@ -80,14 +90,6 @@ module sram_model (
                     "rate5":        rate[5] = value;
                     "rate6":        rate[6] = value;
                     "rate7":        rate[7] = value;
-                    "turn0":        turn[0] = value;
-                    "turn1":        turn[1] = value;
-                    "turn2":        turn[2] = value;
-                    "turn3":        turn[3] = value;
-                    "turn4":        turn[4] = value;
-                    "turn5":        turn[5] = value;
-                    "turn6":        turn[6] = value;
-                    "turn7":        turn[7] = value;
                     default: $fatal(1, "sram_model: unknown parameter %s in %s", name, file);
                 endcase
             end
@@ -110,7 +112,6 @@ module sram_model (
     // and the write driver on together, and with both columns selected it writes both.
     logic [7:0] memory [32];
     logic [4:0] word;
-    real        raised_at = -1.0, precharged_at = 0.0;
 
     assign word = {a, col_sel[1]};
 
@@ -119,40 +120,38 @@ module sram_model (
         if (col_sel[1]) memory[{a, 1'b1}] <= d;
     end
 
-    always @(posedge wl_en) raised_at = $realtime;
-    always @(negedge pre_n) precharged_at = $realtime;
-
     // READ PATH
-    // The wordline is up from t_line + row after E0 for the pulse, and the lines split at the cell
-    // current over their capacitance while it is up. The latch then resolves in t_latch plus
-    // tau_latch times the log of vdd over the split. A line that falls far enough turns q through
-    // the isolation pfets before sae, turn after the wordline, so q takes the earlier of the two.
-    // A split under six offset sigmas gives x, and so does a read whose q would come after the
-    // capture edge E3.
-    real t_e0, wordline_up, wordline_down, sae_up, split_mv, latched_at, q_at;
+    // sae rises with wl_en at E0 and only opens the sense gates. The wordline is at 50% t_line +
+    // row after E0, and the replica column raises done detect later. The tails fire t_sae after
+    // the later of done and sae at the gates, and the split is the cell's rate over the time the
+    // wordline was up before them. The latch then sets q in t_latch plus tau_latch times the log of
+    // vdd over the split. A split under six offset sigmas gives x, and so does a q that would come
+    // after the capture edge E3.
+    real t_e0, wordline_up, wordline_down, done_at, gates_open, tail_at, split_mv, q_at;
     real access_ns = 0.0;
-
-    always @(posedge clk4) if (ready && cs && rst_n) t_e0 = $realtime;
 
     initial q = '1;
 
     always @(posedge sae) begin
-        // No split without a wordline raised since precharge, or with both or no columns selected.
-        if (raised_at <= precharged_at || !pre_n || col_sel[0] == col_sel[1]) begin
+        // wl_en, rd, pre_n, a and col_sel change at the same edge, so the read waits for them.
+        #0;
+        t_e0 = $realtime;
+
+        // No split without a read wordline, and none with both or no columns selected.
+        if (!wl_en || !rd || !pre_n || col_sel[0] == col_sel[1]) begin
             q <= 'x;
         end else if (!timed) begin
             q <= memory[word];
         end else begin
             wordline_up = t_e0 + t_line + row[code];
             wordline_down = wordline_up + pulse[code];
-            sae_up = $realtime + t_line + t_sae;
-            split_mv = rate[code] * (((sae_up < wordline_down) ? sae_up : wordline_down) - wordline_up);
+            done_at = wordline_up + detect[code];
+            gates_open = t_e0 + t_line + t_open;
+            tail_at = ((done_at > gates_open) ? done_at : gates_open) + t_sae;
+            split_mv = rate[code] * (((tail_at < wordline_down) ? tail_at : wordline_down) - wordline_up);
             if (split_mv > 1.0e3 * vdd) split_mv = 1.0e3 * vdd;
             if (split_mv <= 0.0) split_mv = 1.0e-3;
-            latched_at = sae_up + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);
-            q_at = (wordline_up + turn[code] < latched_at) ? wordline_up + turn[code] : latched_at;
-            // The read is decided at sae's edge at the pin, so a turn before it is held to it.
-            if (q_at < $realtime) q_at = $realtime;
+            q_at = tail_at + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);
             access_ns = q_at - t_e0;
             if (split_mv < 6.0 * sigma_offset || access_ns > 3.0 * T_CLOCK)
                 q <= #(q_at - $realtime) 'x;
@@ -161,6 +160,6 @@ module sram_model (
         end
     end
 
-    always @(negedge sae) q <= #(t_line + t_sae + t_latch) '1;
+    always @(negedge sae) q <= #(t_line + t_open + t_sae + t_latch) '1;
 
 endmodule

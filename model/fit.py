@@ -119,6 +119,8 @@ meas tran detect{code} trig v(wl0) val=$&half{code} rise=1 targ v(done) val={VDD
 meas tran pulse{code} trig v(wl0) val=$&half{code} rise=1 targ v(wl0) val=$&half{code} fall=1
 meas tran sae{code} trig v(done) val={VDD / 2} rise=1 targ v(sae_left) val={VDD / 2} rise=1
 meas tran open{code} trig v(sae_s) val={VDD / 2} rise=1 targ v(xcontrol.sae_b) val={VDD / 2} rise=1
+meas tran gates{code} when v(xcontrol.sae_b)={VDD / 2} rise=1
+meas tran done{code} when v(done)={VDD / 2} rise=1
 meas tran up{code} when v(wl0)=$&half{code} rise=1
 meas tran down{code} when v(wl0)=$&half{code} fall=1
 meas tran tail{code} when v(sae_left)={VDD / 2} rise=1
@@ -139,12 +141,13 @@ quit
     levels, replicas = each("level", 1), each("replica", 1)
     rows, rwls, detects, pulses = each("row"), each("rwl"), each("detect"), each("pulse")
     saes, opens, latches = each("sae"), each("open"), each("latch")
-    ups, downs, tails, held = each("up"), each("down"), each("tail"), each("held", 1)
+    gates, dones, ups, downs, tails = each("gates"), each("done"), each("up"), each("down"), each("tail")
+    held = each("held", 1)
     splits = [1e3 * (dlb - dl) for dl, dlb in zip(each("dl", 1), each("dlb", 1))]
 
     # The model fires the tails at the later of sae and done, and takes q from the latch alone.
     for code in CODES:
-        if ups[code] + detects[code] < 1.1 + opens[code]:
+        if dones[code] < gates[code]:
             sys.exit(f"model_fit: done rose before sae opened the sense gates at code {code}")
         if held[code] < VDD / 2:
             sys.exit(f"model_fit: q fell before the latch tails rose at code {code}")

@@ -73,9 +73,10 @@ def need(values, names, deck):
 # The slice's own harness (control, row decoder, replica column, loads and the extracted slice)
 # with its bridges replaced by sources, so the read of 0 runs at each code from one edge of
 # pre_n, wl_en, rd and sae at the pins, all at 50% at 1.1 ns. wl_en falls at E1, 5 ns later.
-# Each code gives the wordline's and rwl's rise to half their peak, the replica's discharge from
-# the wordline's rise to done, done to the latch tails, the read pulse and the split at the tail.
-# The rate is that split over the time the wordline was up before the tail.
+# Each code gives the rise of the wordline and rwl to VDD/2, the replica's discharge from the
+# wordline's rise to done, done to the latch tails, the read pulse and the split at the tail. The
+# rate is that split over the time the wordline was up before the tail. done cuts the wordline
+# short of its underdriven level, so its peak is printed, not the level.
 BRIDGES = re.compile(r"^(\.model\s+to_(analog|digital)|adac|aadc)\b", re.I)
 
 
@@ -104,30 +105,24 @@ vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vsae sae_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vcol_sel0 col_sel0_s 0 {VDD}
 {"".join(f"v{name} {name}_s 0 0{chr(10)}" for name in low)}
-.save v(wl_en_s) v(sae_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(dl0) v(dlb0) v(q0)
+.save v(wl_en_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(dl0) v(dlb0) v(q0)
 .control
 {"".join(f'''alterparam code={code}
 reset
 tran 5p 8n
-meas tran level{code} max v(wl0) from=1n to=8n
+meas tran peak{code} max v(wl0) from=1n to=8n
 meas tran replica{code} max v(rwl) from=1n to=8n
-let half{code} = 0.5 * level{code}
-let rhalf{code} = 0.5 * replica{code}
-meas tran row{code} trig v(wl_en_s) val={VDD / 2} rise=1 targ v(wl0) val=$&half{code} rise=1
-meas tran rwl{code} trig v(wl_en_s) val={VDD / 2} rise=1 targ v(rwl) val=$&rhalf{code} rise=1
-meas tran detect{code} trig v(wl0) val=$&half{code} rise=1 targ v(done) val={VDD / 2} rise=1
-meas tran pulse{code} trig v(wl0) val=$&half{code} rise=1 targ v(wl0) val=$&half{code} fall=1
-meas tran sae{code} trig v(done) val={VDD / 2} rise=1 targ v(sae_left) val={VDD / 2} rise=1
-meas tran open{code} trig v(sae_s) val={VDD / 2} rise=1 targ v(xcontrol.sae_b) val={VDD / 2} rise=1
+meas tran edge{code} when v(wl_en_s)={VDD / 2} rise=1
 meas tran gates{code} when v(xcontrol.sae_b)={VDD / 2} rise=1
+meas tran up{code} when v(wl0)={VDD / 2} rise=1
+meas tran rwl{code} when v(rwl)={VDD / 2} rise=1
 meas tran done{code} when v(done)={VDD / 2} rise=1
-meas tran up{code} when v(wl0)=$&half{code} rise=1
-meas tran down{code} when v(wl0)=$&half{code} fall=1
 meas tran tail{code} when v(sae_left)={VDD / 2} rise=1
+meas tran down{code} when v(wl0)={VDD / 2} fall=1
 meas tran dl{code} find v(dl0) at=$&tail{code}
 meas tran dlb{code} find v(dlb0) at=$&tail{code}
 meas tran held{code} find v(q0) at=$&tail{code}
-meas tran latch{code} trig v(sae_left) val={VDD / 2} rise=1 targ v(q0) val={VDD / 2} fall=1
+meas tran q{code} when v(q0)={VDD / 2} fall=1
 destroy all
 ''' for code in CODES)}
 quit
@@ -138,11 +133,9 @@ quit
     def each(name, scale=1e9):
         return [scale * value for value in need(values, [f"{name}{code}" for code in CODES], "chain")]
 
-    levels, replicas = each("level", 1), each("replica", 1)
-    rows, rwls, detects, pulses = each("row"), each("rwl"), each("detect"), each("pulse")
-    saes, opens, latches = each("sae"), each("open"), each("latch")
-    gates, dones, ups, downs, tails = each("gates"), each("done"), each("up"), each("down"), each("tail")
-    held = each("held", 1)
+    peaks, replicas, held = each("peak", 1), each("replica", 1), each("held", 1)
+    edges, gates, ups, rwls, dones = each("edge"), each("gates"), each("up"), each("rwl"), each("done")
+    tails, downs, qs = each("tail"), each("down"), each("q")
     splits = [1e3 * (dlb - dl) for dl, dlb in zip(each("dl", 1), each("dlb", 1))]
 
     # The model fires the tails at the later of sae and done, and takes q from the latch alone.
@@ -153,9 +146,14 @@ quit
             sys.exit(f"model_fit: q fell before the latch tails rose at code {code}")
         if splits[code] <= 0:
             sys.exit(f"model_fit: no split at the latch tail at code {code}")
-    rates = [split / (min(tail, down) - up) for split, tail, down, up in zip(splits, tails, downs, ups)]
-    return {"level": levels, "replica": replicas, "row": rows, "rwl": rwls, "detect": detects, "pulse": pulses,
-            "sae": saes, "open": opens, "split": splits, "rate": rates, "latch": latches}
+
+    def between(starts, ends):
+        return [end - start for start, end in zip(starts, ends)]
+
+    return {"peak": peaks, "replica": replicas, "row": between(edges, ups), "rwl": between(edges, rwls),
+            "detect": between(ups, dones), "sae": between(dones, tails), "open": between(edges, gates),
+            "pulse": between(ups, downs), "latch": between(tails, qs), "split": splits,
+            "rate": [split / (min(tail, down) - up) for split, tail, down, up in zip(splits, tails, downs, ups)]}
 
 
 # LATCH
@@ -367,8 +365,8 @@ if __name__ == "__main__":
     for name, value in parameters.items():
         print(f"{name} = {value:.5g}")
     for k in CODES:
-        print(f"wl_ratio{k} = {chain['level'][k] / VDD:.4f}")
-        print(f"rwl_ratio{k} = {chain['replica'][k] / VDD:.4f}")
+        print(f"wl_peak{k} = {chain['peak'][k] / VDD:.4f}")
+        print(f"rwl_peak{k} = {chain['replica'][k] / VDD:.4f}")
         print(f"rwl{k}_ns = {chain['rwl'][k]:.4f}")
         print(f"sae{k}_ns = {chain['sae'][k]:.4f}")
         print(f"split{k}_mv = {chain['split'][k]:.1f}")

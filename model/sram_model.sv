@@ -121,7 +121,7 @@ module sram_model (
     end
 
     // READ PATH
-    // sae rises with wl_en at E0 and only opens the sense gates. The wordline is at 50% t_line +
+    // sae rises with wl_en at E0 and only opens the sense gates. The wordline is at VDD/2 t_line +
     // row after E0, and the replica column raises done detect later. The tails fire t_sae after
     // the later of done and sae at the gates, and the split is the cell's rate over the time the
     // wordline was up before them. The latch then sets q in t_latch plus tau_latch times the log of
@@ -153,7 +153,10 @@ module sram_model (
             if (split_mv <= 0.0) split_mv = 1.0e-3;
             q_at = tail_at + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);
             access_ns = q_at - t_e0;
-            if (split_mv < 6.0 * sigma_offset || access_ns > 3.0 * T_CLOCK)
+            // A q that misses E3 goes x at once, so that the capture takes x and not the idle q.
+            if (access_ns > 3.0 * T_CLOCK)
+                q <= 'x;
+            else if (split_mv < 6.0 * sigma_offset)
                 q <= #(q_at - $realtime) 'x;
             else
                 q <= #(q_at - $realtime) memory[word];

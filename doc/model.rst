@@ -9,20 +9,29 @@ reads one `name value` pair a line, as model_fit writes them.
 Read path
 ---------
 
-For a read taken at the edge E0 (times in ns, splits in mV):
+The read is timed by the replica column. sae rises with wl_en at E0 and only opens the sense
+gates, and the latch tails fire once done has risen as well. For a read taken at E0 (times in ns,
+splits in mV):
 
-- the wordline is at 50% at E0 + t_line + row[code], and stays up for pulse[code];
-- the lines split at rate[code], the cell's read current over the bitline and data-line
-  capacitance, while the wordline is up and sae has not fired;
-- sae reaches the amplifiers at E1 + t_line + t_sae;
-- the latch sets q at that time plus t_latch + tau_latch ln(1000 vdd / split);
-- a line that falls far enough turns q through the isolation pfets while sae is still low, at the
-  wordline's 50% point plus turn[code], and q takes the earlier of the two times.
+- the control lines reach the macro pins at E0 + t_line, and sae reaches the sense gates t_open
+  later;
+- the selected wordline crosses VDD/2 at E0 + t_line + row[code] and falls back pulse[code] later;
+- done rises detect[code] after the wordline;
+- the latch tails rise t_sae after the later of done and sae at the gates;
+- the lines split at rate[code] from the wordline's rise until the tails rise, or until the
+  wordline falls if that comes first;
+- the latch sets q t_latch + tau_latch ln(1000 vdd / split) after the tails.
 
-The access time is q's time less E0. q is x when the split is under six offset sigmas
-(sigma_offset), and when it would come after the capture edge E3, 7.5 ns after E0. A write stores d
-when wl_en and wr_en are both high, into each selected column, and a read with no wordline raised
-since precharge, or with both or no columns selected, gives x.
+done comes after sae at the gates at every code and corner, and model_fit stops if it does not,
+so q of a read falls at
+
+    E0 + t_line + row[code] + detect[code] + t_sae + t_latch + tau_latch ln(1000 vdd / split)
+
+and the access time is that less E0. q is x when the split is under six offset sigmas
+(sigma_offset), and when q would come after the capture edge E3, 15 ns after E0. A late q is set
+to x at once, so that dout takes x at E3 and not the idle high q. A read with no read wordline, or
+with both or no columns selected, also gives x. A write stores d when wl_en and wr_en are both high,
+into each selected column.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +39,23 @@ since precharge, or with both or no columns selected, gives x.
    * - Parameter
      - Block run in model_fit
    * - t_line
-     - the sequencer's bridges: 1.1 ns of delay and half of a 0.2 ns ramp, as in every bench
-   * - row0..7, pulse0..7
-     - control buffers and row decoder from wl_en and rd at the bridge to wordline 0
+     - the sequencer's bridges, 1.5 ns of delay and half of a 0.2 ns ramp, as in every bench (1.6 ns)
+   * - row0..7
+     - chain run: wl_en at the pin to wordline 0 at VDD/2
+   * - detect0..7
+     - chain run: wordline 0 at VDD/2 to done at VDD/2
+   * - pulse0..7
+     - chain run: wordline 0 up to wordline 0 down, both at VDD/2
    * - rate0..7
-     - the same run, with the extracted slice on wordline 0: split at the pulse's end over the pulse
+     - chain run: dlb less dl at the tails (sae_left at VDD/2), over the time from the wordline's
+       rise to the tails or to its fall, whichever is first
+   * - t_open
+     - chain run: sae at the pin to sae_b at the sense gates, mean of the eight codes
    * - t_sae
-     - the sae buffer with its wire and eight amplifiers
-   * - turn0..7
-     - the row run, whose slice keeps sae low: wordline 0 at 50% to q at VDD/2, or 1000 ns where q
-       holds
+     - chain run: done to sae_left, mean of the eight codes
    * - t_latch, tau_latch
-     - the amplifier resolving splits of 50 to 800 mV, fitted by least squares on ln(vdd / split)
+     - latch run: the slice's amplifier resolving splits of 50 to 800 mV, least squares on
+       ln(vdd / split)
    * - sigma_offset
      - the sense amplifier with its mux legs, precharge and write driver under the kit's mismatch at
        seeds 1 to 10, inputs centred at the slice's common mode at sae: an upper bound on the offset
@@ -49,121 +63,48 @@ since precharge, or with both or no columns selected, gives x.
 Fit
 ---
 
-model_fit (model/fit.py) is one command bench. At each corner it simulates the blocks above through
-the corner's header and netlist, writes params.txt, runs the model in Icarus on a write and a read
-of word 0 at code 011, and runs code_sweep's read of 0 on the extracted slice at the same corner.
-It prints every parameter, the wordline level and split at each code, model_access_ns,
-slice_access_ns and error_pct, which the row model_agreement holds within 15%.
+model_fit (model/fit.py) is one command bench. At each corner it simulates the blocks below through
+the corner's header and netlist, so the column slice is extracted in sign-off runs, writes
+params.txt, runs the model in Icarus on a write and a read of word 0 at code 011, and runs
+code_sweep's read of 0 on the extracted slice at the same corner. It prints every parameter and,
+at each code, the peaks of the wordline and rwl over VDD, rwl's delay, done to sae_left, the split
+at the tails and the latch time seen in the chain run. Then come model_access_ns, slice_access_ns,
+the slice's split at sae, and error_pct, which the row model_agreement holds within 15%.
+
+- The chain run is the slice's own harness (benches/slice_harness.spice with slice_column0 and the
+  slice start state), with the sequencer's bridges replaced by sources. pre_n, wl_en, rd and sae
+  rise together, wl_en falls 5 ns later, col_sel0 is high and the address and data are low, so each
+  code reads 0 from word 0. The run stops the fit if done rises before sae_b, if q has fallen
+  before the tails rise, or if there is no split at the tails.
+- The latch run drives the sense gate of control from done with sae high, into the slice's
+  amplifier and seven more on sae_left and sae_right. Precharge is off, the leg is on, and dl is
+  held below dlb by each split.
+- Every figure that the model uses is printed, and a deck that fails or a figure that is missing
+  stops the fit with a non-zero exit.
+
+The latch run uses the amplifier of the slice because the drawn amplifier is much slower than its
+schematic. At tt it resolves the chain's 302 mV in 0.296 ns against 0.170 ns for the schematic, and
+a model with the schematic latch read 2.633 ns against the slice's 2.773 ns, 5.0% short (working
+run on the tree of branch model3 at 8b75c88, latch run on the schematic amplifier). In the chain run the same amplifier takes
+0.317 ns, so the fitted latch is still 0.01 to 0.03 ns short at every corner.
 
 The offset runs use the slice run's common mode at sae (cm_drop_mv, the mean of its reads of 1
 and 0 at code 011), as sa_offset does, and find each sample's offset by bisection to 0.24 mV. Each
 seed runs in its own ngspice process with a copy of the corner's header in which the mismatch
 switch is on and the seed replaced, because a run keeps one sample and ngspice takes the first of
-two seed options. Seeds 1 to 10 are sa_offset's first ten samples, and each agrees with that sample
-in the sign-off run of commit 09d292a within 0.14 mV, and within 0.5 mV at sf_cold.
+two seed options. Ten samples give a rough sigma, so the model takes a bound rather than the
+estimate. sigma_offset is the 95% upper confidence bound on the offset's root mean square about
+zero, the RMS times sqrt(10 / 3.940), where 3.940 is the 5% point of chi-square with ten degrees of
+freedom, so the bound is 1.59 times the RMS. The RMS is used in place of the spread about the mean
+because a read of either value must overcome the whole offset, mean included. model_fit then reads
+word 0 through the model at every code with the new params.txt and prints refused0 to refused7
+(1 for a read that gave x) and refused_codes.
 
-Ten samples give a rough sigma, so the model takes a bound rather than the estimate. sigma_offset
-is the 95% upper confidence bound on the offset's root mean square about zero, the RMS times
-sqrt(10 / 3.940), where 3.940 is the 5% point of chi-square with ten degrees of freedom, so the
-bound is 1.59 times the RMS. The RMS is used in place of the spread about the mean because a read
-of either value must overcome the whole offset, mean included. model_fit then reads word 0 through
-the model at every code with the new params.txt and prints refused0 to refused7 (1 for a read that gave x) and refused_codes.
+Results
+-------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Common mode below VDD
-     - Offset mean
-     - Offset RMS
-     - sigma_offset
-     - Smallest split (code 111)
-     - Refused codes
-   * - tt, 1.8 V, 27 C
-     - 625 mV
-     - 1.7 mV
-     - 8.1 mV
-     - 12.9 mV
-     - 1185 mV
-     - none
-   * - ss_cold, 1.4 V, -20 C
-     - 203 mV
-     - -1.4 mV
-     - 13.0 mV
-     - 20.8 mV
-     - 534 mV
-     - none
-   * - ff_hot, 1.95 V, 85 C
-     - 640 mV
-     - 4.8 mV
-     - 11.3 mV
-     - 18.0 mV
-     - 1375 mV
-     - none
-   * - sf_cold, 1.4 V, -20 C
-     - 655 mV
-     - -84.7 mV
-     - 131.0 mV
-     - 208.7 mV
-     - 1235 mV
-     - 111
-   * - fs_hot, 1.4 V, 85 C
-     - 241 mV
-     - 0.5 mV
-     - 10.9 mV
-     - 17.3 mV
-     - 432 mV
-     - none
-
-These come from `signoff sim signoff/sram.toml model_fit --corner C -j 1`, run by `make march` on
-commit 825bf32 (tt, ss_cold) and da3003a (ff_hot, sf_cold, fs_hot), whose fit is the same. At
-sf_cold, code 111 splits 1235 mV against 6 sigma_offset of 1252 mV, so the model reads x there.
-A fit took about 225 s of CPU at a corner (1125 s for the five), of which the offset runs took 47
-to 57 s.
-
-Early output at ff_hot
-----------------------
-
-At ff_hot and 1.95 V the read of 0 pulls dl to 0.43 V by the end of the pulse. The isolation pfets
-pass the fall to the latch node x while sae is still low, and x carries the floating tail with it
-through the latch nfet whose gate is high, so x creeps from 1.07 V down past the output stage's
-threshold over the next nanosecond. q turns at 44.54 ns, 0.56 ns before sae reaches the
-amplifiers at 45.10 ns (code_sweep's read of 0 on the extracted slice, E0 at 41.25 ns). A model that
-times q from sae alone reads 3.94 ns there against the slice's 3.29 ns, 19.5% long.
-
-The creep depends on the line's and the latch node's charge together, so we time it in the row
-run, which already carries the extracted slice with sae held low. The attempts, each at ff_hot and
-code 011 against the slice's 3.29 ns:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Model
-     - Error
-   * - q from sae alone (model_fit, commit 8f6c443)
-     - 3.94 ns
-     - 19.5%
-   * - Amplifier alone, its data line loaded by 18 fF and pulled by a current at the fitted rate for
-       the pulse
-     - q never turned
-     - 19.5%
-   * - Amplifier alone, its data line driven from VDD down at the fitted rate for the pulse and held
-       (ngspice by hand on the ff_hot cells): q turns 0.98 ns after the wordline
-     - 2.73 ns
-     - 17%
-   * - The row run's own turn, 1.60 ns after the wordline (model_fit, commit 021cf8f)
-     - 3.36 ns
-     - 1.9%
-
-A driven line holds at its low level, so x follows it faster than in the slice, where the latch
-node's charge lifts dl from 0.43 V to 0.60 V before sae. Through a 20 kOhm source resistance the
-same run turned q 1.80 ns after the wordline, so the figure rests on the line's impedance, which
-only the slice run gives.
-
-With the turn in the model, model_fit reads as below (commit 021cf8f, each corner alone). q turns
-with sae low at every code at ff_hot and at codes 000 and 001 at fs_hot, and nowhere else, so the
-figures at code 011 move only at ff_hot.
+Each corner ran alone, `signoff sim signoff/sram.toml model_fit --corner C -j 1`, on commit
+7b8b6f7 (the model's change after it only affects reads that miss E3, and none does here):
 
 .. list-table::
    :header-rows: 1
@@ -172,65 +113,162 @@ figures at code 011 move only at ff_hot.
      - Model
      - Extracted slice
      - Error
-     - CPU time
-   * - tt
-     - 4.006 ns
-     - 4.103 ns
-     - 2.4%
-     - 195 s
-   * - ss_cold
-     - 4.367 ns
-     - 4.677 ns
-     - 6.6%
-     - 191 s
-   * - ff_hot
-     - 3.356 ns
-     - 3.294 ns
-     - 1.9%
-     - 171 s
-   * - sf_cold
-     - 4.266 ns
-     - 4.542 ns
-     - 6.1%
-     - 186 s
-   * - fs_hot
-     - 3.981 ns
-     - 4.394 ns
-     - 9.4%
-     - 158 s
+     - Split at the tails (slice at sae)
+     - Common mode below VDD
+     - Offset RMS
+     - sigma_offset
+     - Smallest split (code 111)
+     - Refused codes
+     - Wall time
+   * - tt, 1.8 V, 27 C
+     - 2.758 ns
+     - 2.773 ns
+     - 0.52%
+     - 302 mV (302 mV)
+     - 51 mV
+     - 12.0 mV
+     - 19.2 mV
+     - 284 mV
+     - none
+     - 236 s
+   * - ss_cold, 1.4 V, -20 C
+     - 4.316 ns
+     - 4.327 ns
+     - 0.24%
+     - 219 mV (221 mV)
+     - 41 mV
+     - 12.3 mV
+     - 19.5 mV
+     - 208 mV
+     - none
+     - 202 s
+   * - ff_hot, 1.95 V, 85 C
+     - 2.475 ns
+     - 2.491 ns
+     - 0.62%
+     - 340 mV (342 mV)
+     - 60 mV
+     - 11.2 mV
+     - 17.8 mV
+     - 315 mV
+     - none
+     - 219 s
+   * - sf_cold, 1.4 V, -20 C
+     - 3.919 ns
+     - 3.938 ns
+     - 0.49%
+     - 222 mV (232 mV)
+     - 51 mV
+     - 12.1 mV
+     - 19.3 mV
+     - 185 mV
+     - none
+     - 209 s
+   * - fs_hot, 1.4 V, 85 C
+     - 3.621 ns
+     - 3.642 ns
+     - 0.58%
+     - 199 mV (201 mV)
+     - 24 mV
+     - 12.0 mV
+     - 19.1 mV
+     - 186 mV
+     - none
+     - 200 s
 
-The turn adds only measures to the row run, so model_fit's CPU time per corner stays near 200 s
-(199 s at ff_hot before the change). The sign-off run of commit d5ddd0f read 2.4, 6.6, 1.8, 6.1
-and 9.3%, with 150 to 161 s a corner, after the slice decks' load columns kept only the rows that
-they raise (Design failures, Sign-off run over 60 minutes).
+The terms of the access at code 011 from the same runs, in ns (the latch at the chain's split, with
+the chain run's own latch time in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_line
+     - row3
+     - detect3
+     - t_sae
+     - Latch
+     - pulse3
+     - rwl, wl_en to VDD/2
+   * - tt
+     - 1.6
+     - 0.634
+     - 0.119
+     - 0.109
+     - 0.296 (0.317)
+     - 0.365
+     - 0.606
+   * - ss_cold
+     - 1.6
+     - 1.370
+     - 0.345
+     - 0.255
+     - 0.747 (0.759)
+     - 0.863
+     - 1.309
+   * - ff_hot
+     - 1.6
+     - 0.494
+     - 0.085
+     - 0.085
+     - 0.212 (0.230)
+     - 0.289
+     - 0.471
+   * - sf_cold
+     - 1.6
+     - 1.199
+     - 0.230
+     - 0.224
+     - 0.666 (0.689)
+     - 0.697
+     - 1.146
+   * - fs_hot
+     - 1.6
+     - 1.026
+     - 0.294
+     - 0.192
+     - 0.509 (0.540)
+     - 0.687
+     - 0.976
+
+rwl crosses VDD/2 0.02 to 0.06 ns before the selected wordline, and done cuts the wordline
+short of its underdriven level: its peak is 0.79 to 0.83 VDD at code 011 and 0.73 to 0.78 VDD at
+code 111. The common mode at sae is now 24 to 60 mV below VDD, where the sampled amplifier's
+offset RMS is about 12 mV at every corner. With sae from the sequencer the lines sat 655 mV below
+VDD at sf_cold and the RMS there was 131 mV (model_fit on commit da3003a). No code is refused at
+any corner. A fit takes 200 to 236 s, nearly all of it CPU, of which the chain run takes 98 to 134 s
+and the offset runs 39 to 46 s.
+
+Early output at ff_hot
+----------------------
+
+With sae from the sequencer one edge after the wordline, the read of 0 at ff_hot and 1.95 V pulled
+dl far enough that the latch node followed it through the isolation pfets while sae was still low,
+and q turned 0.56 ns before sae reached the amplifiers. The model then carried a turn for each
+code, timed in a row run that held sae low, and read 1.9% at ff_hot (model_fit on commit 021cf8f).
+The tails now rise 0.16 to 0.76 ns after the wordline (detect plus t_sae, over the codes and
+corners), and q is still high when they rise at every code and corner, so the turn is gone. The
+chain run stops the fit if q falls before the tails.
 
 Open points
 -----------
 
-- The offset runs centre their inputs at the common mode of code 011 at every code. A higher code
-  leaves the lines nearer VDD, where the offset at sf_cold may differ from the 131 mV RMS found at
-  mid-rail, so the refusal of code 111 there rests on code 011's common mode.
-- The split that the model compares with 6 sigma_offset is its own, rate times pulse from the row
-  run (1069 mV at ss_cold and code 011), which is larger than the extracted slice's split at sae
-  (511 mV in code_sweep at the same corner).
+- The offset runs centre their inputs at the common mode of code 011 at every code.
+- The chain run and the slice are driven from ideal rails, so the replica column's own mismatch,
+  which moves done against the selected column, is in neither.
 
 Planted fault
 -------------
 
 wordline_pullup_width (tests/faults/wordline_pullup_width.patch) puts the wordline driver's
 pull-up back to the 12 um of an earlier cut. The row decoder is schematic in model_fit as in every
-bench, so the fault moves the model's parameters: at sf_cold row7 rises from 1.597 to 1.653 ns and
-rate3 falls from 1276 to 1163 mV/ns (model_fit on a patched copy of the tree). In that run the
-slice's common mode at sae moved, the offset bound rose to 342 mV and the model refused code 011,
-so model_fit stopped without an access time. A stop is no catch, and the extracted slice's
-reference run slows with the same decoder, so the fault is held by wordline_rise_111 instead,
-which reads 0.637 ns at sf_cold against 0.4 ns (underdrive on the same copy). Three
-faults tried before it were caught by no row that was run: a unit capacitor of the underdrive bank
-at 10 um (weak_pass_split 205 mV at ss_cold against 72 mV), the replica detector on the predecode
-line (334 mV), and a latch tail of L=1.5 in the sense amplifier schematic (model_agreement 4.0% at
-ss_cold). A latch pair of L=3 in the schematic slowed the amplifier alone from 0.17 to 0.80 ns at
-a 400 mV split, but the model reads q at a split of over 1 V, where the slow latch still resolves
-in about 0.15 ns, so it was not carried further.
+bench, and the replica row uses the same driver. On a patched copy of the tree at sf_cold
+(model_fit, working run on the tree of branch model3 at commit 7b8b6f7), row7 rises from 1.302 to
+1.526 ns and row3 from 1.199 to 1.241 ns, detect7 from 0.301 to 0.403 ns, and rate3 falls from 490
+to 376 mV/ns (split3 from 222 to 184 mV). The model reads 4.005 ns there and the slice, which
+slows with the same decoder, 4.030 ns, so model_agreement still holds (0.64%). The fault is held
+by wordline_rise_111, as before. At tt the fault moves row7 by only 11 ps and row0 by -6 ps (the
+chain run alone on the same copy).
 
 Records
 -------
@@ -249,82 +287,13 @@ reports an error or prints no counts. The counts go to build/records/march.txt a
   periods, a quarter raise cs early, while the access before is in flight, and the rest follow back
   to back.
 
-March C- (make march on commit 3876214, with the parameters of the fit runs above):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Codes
-     - Accesses per code
-     - Errors
-     - x reads
-     - Parameters from
-   * - untimed
-     - 000 to 111
-     - 640
-     - 0
-     - 0
-     - none
-   * - tt, ss_cold
-     - 000 to 111
-     - 640
-     - 0
-     - 0
-     - model_fit on commit 825bf32
-   * - ff_hot, fs_hot
-     - 000 to 111
-     - 640
-     - 0
-     - 0
-     - model_fit on commit da3003a
-   * - sf_cold
-     - 000 to 110
-     - 640
-     - 0
-     - 0
-     - model_fit on commit da3003a
-   * - sf_cold
-     - 111
-     - 640
-     - 0
-     - 320 (every read, code refused)
-     - model_fit on commit da3003a
-
-Traffic (make traffic on commit 3876214, same parameters), 20,032 accesses at each corner
-(10,015 writes and 10,017 reads):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Accesses
-     - Errors
-     - x reads
-     - Parameters from
-   * - untimed
-     - 011
-     - 20,032
-     - 0
-     - 0
-     - none
-   * - tt, ss_cold
-     - 011
-     - 20,032
-     - 0
-     - 0
-     - model_fit on commit 825bf32
-   * - ff_hot, sf_cold, fs_hot
-     - 011
-     - 20,032
-     - 0
-     - 0
-     - model_fit on commit da3003a
-
-The testbenches ran in 2.5 s (march, 48 runs) and 7.4 s (traffic, 6 runs) of CPU. A copy of the
-model whose writes to odd words flipped bit 4 gave 160 errors in March C- and a failing exit, so a
-wrong read is caught.
+With the parameters of the runs above (params.txt of each placed in a records folder, then
+`make march` and `make traffic` with RECORDS set to it, on commit f976a15), untimed and at every
+corner, March C- gave 0 errors and 0 x reads in 640 accesses at each of the eight codes, and
+traffic gave 0 errors and 0 x reads in 20,032 accesses (10,015 writes and 10,017 reads). The
+testbenches ran in 2.1 s (march, 48 runs) and 7.0 s (traffic, 6 runs). A copy of the model whose
+writes to odd words flipped bit 4 gave 160 errors in March C- at tt and a failing exit, so a wrong
+read is caught.
 
 Sequencer timing
 ----------------

@@ -23,7 +23,7 @@ splits in mV):
 - the latch sets q t_latch + tau_latch ln(1000 vdd / split) after the tails.
 
 done comes after sae at the gates at every code and corner, and model_fit stops if it does not,
-so q of a read falls at
+so q of a read falls at::
 
     E0 + t_line + row[code] + detect[code] + t_sae + t_latch + tau_latch ln(1000 vdd / split)
 

@@ -1,16 +1,17 @@
 .subckt replica_column rbl rblb rwl pre_n vdd vss
 
 * ACTIVE CELLS
-* Three replica cells on rwl pull rbl three times as fast as a cell pulls its bitline, so rbl
-* reaches the detector's threshold while the selected bitline has fallen by a few hundred mV.
-* Four left 232 mV of split at sf_cold and -20 C against the 240 mV that twenty offset sigmas need.
+* Four replica cells on rwl pull rbl four times as fast as a cell pulls its bitline, so rbl trips
+* the detector as the selected wordline reaches half its level, and the row closes with the
+* bitline a few hundred mV down. Three cells swing the bitlines 0.86 V at tt against 0.80 V with
+* four, which still split 291 mV at fs, 85 C and 1.4 V, the worst of the corners.
 xcell0 rbl rblb rwl vdd vss replica_cell
 xcell1 rbl rblb rwl vdd vss replica_cell
 xcell2 rbl rblb rwl vdd vss replica_cell
+xcell3 rbl rblb rwl vdd vss replica_cell
 
 * IDLE CELLS
 * Wordline on vss. Each leaks toward 0, as the worst stored pattern of a real column does.
-xcell3 rbl rblb vss vdd vss replica_cell
 xcell4 rbl rblb vss vdd vss replica_cell
 xcell5 rbl rblb vss vdd vss replica_cell
 xcell6 rbl rblb vss vdd vss replica_cell

@@ -3,12 +3,12 @@ sense amplifier input offset by bisection
 .param dv=0
 
 * COMMON MODE AT SAE
-* The extracted slice's common mode at sae (slice_read cm_drop_mv, nominal cell, code 011) at each corner's
-* own supply and temperature. A deck is given no corner name, so the table is keyed on the kit's
-* nfet vth0 shift, which is unique to each process and so to each corner here. A row can still
-* set vcm_drop itself.
+* The extracted slice's common mode at the fire of the latch tails (slice_read cm_drop_mv, nominal
+* cell, code 011, replica-timed read) at each corner's own supply and temperature. A deck is given
+* no corner name, so the table is keyed on the kit's nfet vth0 shift, which is unique to each
+* process and so to each corner here. A row can still set vcm_drop itself.
 .param process_shift=sw_vth0_sky130_fd_pr__nfet_01v8
-.param vcm_drop='process_shift < -0.021 ? 0.655 : process_shift < -0.0075 ? 0.639 : process_shift < 0.0075 ? 0.625 : process_shift < 0.021 ? 0.203 : 0.241'
+.param vcm_drop='process_shift < -0.021 ? 0.185 : process_shift < -0.0075 ? 0.215 : process_shift < 0.0075 ? 0.190 : process_shift < 0.021 ? 0.124 : 0.089'
 .param t_release=2n t_set=2.2n t_sae=4.6n
 
 * SUPPLY

@@ -44,21 +44,22 @@ module sram_bench (
     // LATE LINES
     // Each of these lines reaches the pins through a transport delay, zero except in the access
     // under test. The delay is changed only while the lines are still, so no edge is lost.
-    real  pre_n_late = 0.0, rd_late = 0.0, col_sel0_late = 0.0, col_sel1_late = 0.0;
+    real  pre_n_late = 0.0, rd_late = 0.0, sae_late = 0.0, col_sel0_late = 0.0, col_sel1_late = 0.0;
     real  a_late = 0.0, d_late = 0.0;
-    logic pre_n_pin, rd_pin;
+    logic pre_n_pin, rd_pin, sae_pin;
     logic [1:0] col_sel_pin;
     logic [4:1] a_pin;
     logic [7:0] d_pin;
 
     always @(pre_n) pre_n_pin <= #(pre_n_late) pre_n;
     always @(rd) rd_pin <= #(rd_late) rd;
+    always @(sae) sae_pin <= #(sae_late) sae;
     always @(col_sel[0]) col_sel_pin[0] <= #(col_sel0_late) col_sel[0];
     always @(col_sel[1]) col_sel_pin[1] <= #(col_sel1_late) col_sel[1];
     always @(a) a_pin <= #(a_late) a;
     always @(d) d_pin <= #(d_late) d;
 
-    assign pins = {pre_n_pin, wl_en, rd_pin, sae, wr_en, col_sel_pin, a_pin, d_pin};
+    assign pins = {pre_n_pin, wl_en, rd_pin, sae_pin, wr_en, col_sel_pin, a_pin, d_pin};
 `else
     assign pins = {pre_n, wl_en, rd, sae, wr_en, col_sel, a, d};
 `endif
@@ -192,8 +193,8 @@ module sram_bench (
     // Word 0 is written 00 and words 3 and 2 (row 1) FF, then word 1 FF with col_sel0, a and d
     // late. The write of word 2 leaves column 0 selected and d at FF, so while col_sel0 is late
     // the write driver already drives the new data toward word 0's column. Word 0 is read back
-    // after a read of word 3, on time, which also sets the read window. Four more pairs follow,
-    // each with one line of the word 0 read late by the window (a, col_sel, pre_n, rd).
+    // after a read of word 3, on time, which also sets the read window. Five more pairs follow,
+    // each with one line of the word 0 read late by the window (a, col_sel, pre_n, rd, sae).
     // E0 of access n is at 22.5 + 20 n ns.
     initial begin
         cs = 1'b0;
@@ -236,7 +237,7 @@ module sram_bench (
         end
 
         // LATE READS
-        for (int line = 0; line < 4; line++) begin
+        for (int line = 0; line < 5; line++) begin
             access(1'b0, 5'd3, '0);
             case (line)
                 0: a_late = window;
@@ -246,6 +247,7 @@ module sram_bench (
                 end
                 2: pre_n_late = window;
                 3: rd_late = window;
+                4: sae_late = window;
             endcase
             access(1'b0, 5'd0, '0);
             a_late = 0.0;
@@ -253,6 +255,7 @@ module sram_bench (
             col_sel1_late = 0.0;
             pre_n_late = 0.0;
             rd_late = 0.0;
+            sae_late = 0.0;
             late_errors += wrong_bits(8'h00);
         end
 

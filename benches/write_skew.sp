@@ -3,7 +3,7 @@ arolow-sram write skew and late reads: late lines at the pins of the slice of bi
 * Word 0 is written 00, words 3 and 2 FF, then word 1 (row 0, column 1) FF with col_sel0, a and d
 * 2 ns late (E0 = 82.5 ns). Word 0 is read after a read of word 3 (E0 = 122.5 ns), which times the
 * read window, then again after each further read of word 3 with a (162.5 ns), col_sel (202.5 ns),
-* pre_n (242.5 ns) and rd (282.5 ns) late by that window. The late copies are made in Icarus.
+* pre_n (242.5 ns), rd (282.5 ns) and sae (322.5 ns) late by that window. The late copies are made in Icarus.
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/skew.vvp"] delay=1.6n
 
 * SEQUENCER BRIDGES
@@ -20,7 +20,7 @@ aedge [xrows.xud.hdr_off rd xrows.pa0 a1 xrows.en_row wl_en] [hdr_off_d rd_pin_d
 .include state_slice_checkerboard.spice
 
 .save v(wl_en) v(a1) v(rd) v(xrows.pa0) v(xrows.xud.hdr_off) v(xrows.en_row) v(sae_left) v(dl0) v(dlb0) v(blb0)
-.tran 0.05n 301n
+.tran 0.05n 341n
 
 * WRITE SKEW
 * Word 0 stores 0, so a write of 1 into it would pull blb0. Its lowest level over the late write
@@ -48,12 +48,15 @@ aedge [xrows.xud.hdr_off rd xrows.pa0 a1 xrows.en_row wl_en] [hdr_off_d rd_pin_d
 .meas tran dlb_pre_n find v(dlb0) when v(sae_left)='vdd/2' td=242.5n rise=1
 .meas tran dl_rd find v(dl0) when v(sae_left)='vdd/2' td=282.5n rise=1
 .meas tran dlb_rd find v(dlb0) when v(sae_left)='vdd/2' td=282.5n rise=1
+.meas tran dl_sae find v(dl0) when v(sae_left)='vdd/2' td=322.5n rise=1
+.meas tran dlb_sae find v(dlb0) when v(sae_left)='vdd/2' td=322.5n rise=1
 .meas tran split_mv param='(dlb_on-dl_on)*1e3'
 .meas tran split_ratio_a param='(dlb_a-dl_a)/(dlb_on-dl_on)'
 .meas tran split_ratio_col_sel param='(dlb_col_sel-dl_col_sel)/(dlb_on-dl_on)'
 .meas tran split_ratio_pre_n param='(dlb_pre_n-dl_pre_n)/(dlb_on-dl_on)'
 .meas tran split_ratio_rd param='(dlb_rd-dl_rd)/(dlb_on-dl_on)'
+.meas tran split_ratio_sae param='(dlb_sae-dl_sae)/(dlb_on-dl_on)'
 * An on-time read that split the wrong way leaves no reference, and the smallest ratio then reads 0.
-.meas tran split_ratio_min param='dlb_on-dl_on > 0 ? min(min(split_ratio_a, split_ratio_col_sel), min(split_ratio_pre_n, split_ratio_rd)) : 0'
+.meas tran split_ratio_min param='dlb_on-dl_on > 0 ? min(min(min(split_ratio_a, split_ratio_col_sel), min(split_ratio_pre_n, split_ratio_rd)), split_ratio_sae) : 0'
 * A late rd can leave the header on as the row rises, and the split then grows with the lost underdrive.
-.meas tran split_ratio_max param='dlb_on-dl_on > 0 ? max(max(split_ratio_a, split_ratio_col_sel), max(split_ratio_pre_n, split_ratio_rd)) : 10'
+.meas tran split_ratio_max param='dlb_on-dl_on > 0 ? max(max(max(split_ratio_a, split_ratio_col_sel), max(split_ratio_pre_n, split_ratio_rd)), split_ratio_sae) : 10'

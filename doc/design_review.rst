@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 through it by hand and reported faults with their failing case. The table keeps each finding, its
 fix and the test or run that covers it. A second set of cases (S1 to S4) came later from reading
 the plan and the specification, with nothing simulated. R10 to R13 come from a review of the
-change that added the read pulse, the delay cells and the write launched at E1.
+change that added the read pulse, the delay cells and the write launched at E1, and R14 to R17
+from a review of the read timed by a replica column with the sequencer at 200 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +134,47 @@ change that added the read pulse, the delay cells and the write launched at E1.
        the code sweep, only measured nodes saved.
      - The README gives each bench's CPU time from the sign-off run's logs and the whole run's
        wall time.
+   * - R14
+     - rbl falls 1.0 to 1.4 V on every read. Facing the array's edge column, it couples a share of
+       that into the neighbour's reference line, and a 3-sigma-weak cell at sf falls under six
+       offset sigmas once the share passes 5.5%, which the pattern bench hides below about 18%.
+     - serious
+     - The replica column is mirrored so that rblb, which stays at VDD, faces the array.
+     - Not run yet. The replica column is a schematic in this step (its bitlines carry the wire
+       that extraction found on the drawn bl), so there is no extracted coupling. The coupling
+       from rbl to the nearest bitline and a read of the column next to the replica in both
+       polarities come with its layout (open item replica_column_layout).
+   * - R15
+     - The benches launched every line 1.2 ns after clk4, while the routed sequencer's flops take
+       up to 1.6 ns into their load at the slow Liberty corner, so the access rows understated the
+       access by up to 0.4 ns.
+     - moderate
+     - The bridges launch every line 1.7 ns after the clk4 edge (1.6 ns of d_cosim delay and half
+       of a 0.2 ns ramp), no earlier than the routed sequencer's slowest clock to output. The model
+       takes t_line from the same figure.
+     - The flow prints clock_to_output_ns, from each launching flop's clock pin to its loaded
+       macro pin at the slow Liberty corner with the 5% derate, and the row launch_delay holds it
+       at or under 1.7 ns. read_access, code_access and model_agreement run with the 1.7 ns launch.
+   * - R16
+     - The energy plan assumed rbl stopping at half the supply and left out rwl's path and done's
+       fanout, so the array and decoder targets were short by about 0.2 pJ.
+     - moderate
+     - Array 0.5 pJ and decoder 1.0 pJ, 2.55 pJ in all. The row closes at the pb predecode lines,
+       two gates from the drivers, and rwl carries only the replica cells.
+     - read_energy prints each block from its own supply and each part of the decoder from its
+       own (predecode, gated predecode and row enable, row gates, replica timing, underdrive),
+       with the total at code 000 beside code 011.
+   * - R17
+     - At tt the cell's slope times the delay from done to the latch tail adds 0.36 to 0.56 V of
+       split that the replica does not track, and drops the latch inputs' common mode where the
+       offset grows.
+     - moderate
+     - done rises only once the replica has tripped and rwl is back down, so the sense
+       amplifiers fire on a closed row and the delay to the tails adds no split. The common mode
+       is measured at every corner, and sa_offset centres its inputs at each corner's own.
+     - slice_read prints split_mv, cm_drop_mv, t_sae_ns and wl_on_ns wherever it runs (every
+       corner at 1.4 V, -20 and 85 C, and at each corner's own supply). sa_offset at each corner's
+       common mode, 30 samples.
    * - S1
      - A worst-of-30 full-swing SNM just above zero still leaves 4 to 5 cells of each macro below
        zero, and each can flip when its neighbour word is written.

@@ -8,13 +8,16 @@ xain3 a3 a3_n vdd_predecode vss inverter
 xain4 a4 a4_n vdd_predecode vss inverter
 
 * WL_EN DELAY
-* wl_en reaches the row gates four delay cells behind rd, so the header is off and the legs are
-* closed before any wordline rises, and a, col_sel, pre_n, rd and sae have that long to settle.
+* wl_en reaches the row gates six delay cells and a buffer behind the pin, so the header is off
+* and the legs are closed before any wordline rises, and a, col_sel, pre_n, rd and sae have that
+* long to settle. Four cells left a read window of 0.05 ns at ff, 1.95 V and -20 C.
 xend1 wl_en en_d1 vdd_enable vss delay_cell
 xend2 en_d1 en_d2 vdd_enable vss delay_cell
 xend3 en_d2 en_d3 vdd_enable vss delay_cell
 xend4 en_d3 en_d4 vdd_enable vss delay_cell
-xenb en_d4 en_row vdd_enable vss buffer
+xend5 en_d4 en_d5 vdd_enable vss delay_cell
+xend6 en_d5 en_d6 vdd_enable vss delay_cell
+xenb en_d6 en_row vdd_enable vss buffer
 
 * PREDECODER A1 A2, GATED BY WL_EN
 xpan0 a1_n a2_n pa_n0 vdd_predecode vss nand2
@@ -111,14 +114,16 @@ cdone done vss 10f $ across to control, 50 um
 
 * RD HOLD
 * rd_hold follows rd up at once but falls only four delay cells after the delayed wl_en, once the
-* wordline is down, so the header never turns on under a raised wordline.
-xhd1 en_d4 hold_d1 vdd_enable vss delay_cell
+* wordline is down, so the header never turns on under a raised wordline. rd reaches it through an
+* inverter and the strong input of a row gate cell, because its path to the header's gate bounds
+* the read window.
+xhd1 en_d6 hold_d1 vdd_enable vss delay_cell
 xhd2 hold_d1 hold_d2 vdd_enable vss delay_cell
 xhd3 hold_d2 hold_d3 vdd_enable vss delay_cell
 xhd4 hold_d3 hold_d4 vdd_enable vss delay_cell
-xrdn rd rd_n vdd_enable vss delay_cell
+xrdn rd rd_n vdd_enable vss inverter
 xhold rd_hold hold_d4 hold_n vdd_enable vss nand2
-xrdh rd_n hold_n rd_hold vdd_enable vss nand2
+xrdh hold_n rd_n rd_hold vdd_enable vss row_gate
 
 * UNDERDRIVE
 xud rd_hold code0 code1 code2 vwl vdd vss wl_underdrive

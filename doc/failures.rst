@@ -86,6 +86,49 @@ A replica bitline discharged by several cells, which closes the row and fires sa
 fallen a set fraction, is the next step, with a lighter replica row. The row stays open with the
 best figure, 4.15 pJ.
 
+Bitlines still swinging with the replica column
+-----------------------------------------------
+
+The first cut of the replica-timed read fired the latch tails two gates after the detector and
+closed the row through the pb predecode lines, with the decoder's gates as they were. At tt the
+wordline stayed up 0.45 ns, the bitline fell 1.19 V and the read took 4.36 pJ (slice_read and
+read_energy at tt, signoff sim on the tree of commit 8b75c88). The detector took 0.11 ns to lift
+done into five pb gates and two sense gates, and the 2 um pull-up of the row gate took 0.12 ns to
+lift the 20 um driver's input, so the row closed 0.24 ns after done.
+
+- The pb lines now answer to trip, a detector output with no other load, and the row gates are a
+  cell of their own whose pb input has a 4 um pull-up. The driver's pull-down is 3 um.
+- Every other gate is sized for energy (nand2 1/1, inverter 2/1, buffer 0.5/0.42 into 2/1).
+- rwl carries only its four replica cells and the done gate, from a small inverter on vwl.
+- The sense amplifiers fire on done, which rises once rbl has tripped and rwl is down again, so
+  the latch reads a closed row.
+
+The wordline is now up 0.22 ns at tt, the bitline falls 0.80 V, and the read took 3.36 pJ in a
+scratch ngspice run of read_energy cut to four reads, on the tree of commit 728b857 (the same cut
+deck read 4.28 pJ on the first cut, against 4.36 pJ from the full deck).
+
+The data lines share charge with the bitlines
+---------------------------------------------
+
+Once the row closes, the data line and the bitline of the selected column meet through the mux
+leg, so the split at the latch is about C_bl/(C_bl + C_dl), near 0.6, of the bitline's fall,
+and no later fire recovers the rest. Two more delay cells before the sense gates moved the split
+at sf_cold and -20 C from 231 to 242 mV, and four to 248 mV, against a bitline fall of 429 mV
+(scratch slice_read runs on the extracted slice, tree of commit f0a75ad with four active replica
+cells). They cost 0.15 ns of access at ss_cold, where code 111 read in 5.80 ns against 6 ns
+(code_sweep, signoff sim on the tree of commit a56ca59), so the sense gates follow done directly
+and the replica column sets the split.
+
+Read window after the energy sizing
+-----------------------------------
+
+Smaller gates slowed rd's path to the header's gate more than wl_en's path to the row gates. With
+four delay cells on wl_en, write_skew measured a read window of 0.047 ns at ff_hot and -20 C and
+0.050 ns at 85 C (signoff sim on the tree of commit 728b857), under the 0.10 ns by which the routed
+sequencer's read lines trail wl_en at the fast Liberty corner. rd now reaches rd_hold through an
+inverter and the strong input of a row gate cell, and wl_en passes six delay cells, which opened
+the window to 0.12 ns at ff, 1.95 V and -20 C in a scratch run of slice_read.
+
 Reset at the first clock edge turned precharge on under a raised wordline
 -------------------------------------------------------------------------
 

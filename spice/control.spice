@@ -10,11 +10,8 @@ xbuf_sae sae sae_b vdd vss buffer
 
 * SENSE GATES
 * sae opens the window at E0, and done fires the latch tails once the replica has tripped and the
-* row has closed. Two delay cells give the data lines time to share charge with the closed bitlines,
-* which adds a tenth to the split at sf_cold for no energy. Each half has its own driver.
-xfire_d1 done fire_d1 vdd vss delay_cell
-xfire_d2 fire_d1 fire_d2 vdd vss delay_cell
-xfire sae_b fire_d2 fire_n vdd vss nand2
+* row has closed. Each half has its own driver.
+xfire sae_b done fire_n vdd vss nand2
 xdrv_left fire_n sae_left vdd vss inverter
 xdrv_right fire_n sae_right vdd vss inverter
 xbuf_wr_en wr_en wr_en_b vdd vss buffer

@@ -13,12 +13,15 @@ the pass gate weakens against the pull-down, and the read static noise margin ri
 reads at code 000, keep the rail on the supply, so the wordline swings fully and write margin does
 not pay for the gain.
 
-A read wordline stays up only until the bitlines have split. The row decoder carries a replica
-row, a copy of a real row's gated predecode stage, row gate, driver, wire and sixteen cells, which
-runs from vwl and opens only on a read. When the replica crosses a delay cell's switching point, a
-latch drops the row enable, so the pulse follows the wordline's rise at every code and corner. The
-latch holds until wl_en falls. Writes keep the whole wl_en window, and the decoder's timing chains
-are minimum delay cells.
+A read is timed by the cells. A replica column of sixteen replica cells, bitcells whose storage
+node is tied so that they always read 0, sits beside the array on its own bitline rbl with a real
+column's precharge and wire. A replica wordline rwl, driven from vwl through a copy of a row's
+gated predecode stage and row gate, opens four of them on every read. When rbl falls to a
+detector's threshold, trip pulls the pb predecode lines low and closes the selected row and rwl.
+done rises once rbl has tripped and rwl is down again, and the sense amplifiers fire when done and
+the sequencer's sae are both high, so they read a closed row. The split at the latch and the
+bitline swing therefore follow the cells' current over process, supply, temperature and code.
+Writes never open rwl and keep the whole wl_en window.
 
 ```
  clk4 ─► sram_seq (SystemVerilog) ─► pre_n  wl_en  rd  sae  wr_en  col_sel[1:0]  a[4:1]  d[7:0]
@@ -26,10 +29,12 @@ are minimum delay cells.
                             └──── q[7:0] ◄───────┤
           ┌──────────────┐  wl[15:0]  ┌────────────────────────────────────┐
  a[4:1] ─►│ predecode,   ├───────────►│ bitcell array 16 x 16              │
- code  ──►│ NAND rows,   │            │ precharge and equalise, each column│
- rd,wl_en►│ wl_driver x16│            │ col_mux legs, 2 columns a bit      │
-          │ wl_underdrive│            │ write_driver x8, sense_amp x8      │──► q[7:0]
+ code  ──►│ row gates,   │            │ precharge and equalise, each column│
+ rd,wl_en►│ wl_driver x16│  rwl       │ col_mux legs, 2 columns a bit      │
+          │ wl_underdrive├───────────►│ replica column (rbl)               │
+          │ trip, done   │◄── rbl ────┤ write_driver x8, sense_amp x8      │──► q[7:0]
           └──────────────┘            └────────────────────────────────────┘
+                         sae AND done fire the sense amplifiers
 ```
 
 Design notes are in doc/: the design review table (doc/design_review.rst), the design failures
@@ -43,8 +48,8 @@ Sources
 
 | Place | Contents |
 |---|---|
-| xschem/ | Leaf cells as xschem schematics with symbols: bitcell, precharge, col_mux, write_driver, sense_amp, nand2, inverter, buffer, delay_cell, wl_driver, wl_underdrive |
-| spice/ | The levels above the leaves: column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
+| xschem/ | Leaf cells as xschem schematics with symbols: bitcell, replica_cell, precharge, col_mux, write_driver, sense_amp, nand2, nor2, inverter, buffer, delay_cell, detector, row_gate, wl_driver, wl_underdrive |
+| spice/ | The levels above the leaves: column, replica_column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
 | layout/ | slice.tcl, the Magic script that draws the column slice and each of its cells |
 | rtl/ | sram_seq, the access sequencer |
 | model/ | sram_model, the timed SystemVerilog model of the macro, model_fit (fit.py with its testbench), which sets its parameters from block runs, and the March C- and random-traffic testbench (records_tb.sv) |
@@ -102,10 +107,10 @@ A read cannot wait an edge within its access time, so a, col_sel, pre_n, rd and 
 before the delayed wl_en reaches the row gates. The read window is the time from wl_en at the
 macro pin to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the
 pin to its predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At
-ff_hot and 1.95 V it is 0.149 ns at 85 C and 0.154 ns at -20 C (write_skew on the extracted slice,
-run of commit d5ddd0f), and 0.569 ns at ss_cold (run of commit 00278c4). The flow holds those five
-lines within the window of wl_en at each Liberty corner, 0.149 ns at the fast one and 0.569 ns at
-the slow one.
+ff_hot and 1.95 V it is 0.117 ns at 85 C and 0.121 ns at -20 C, and 0.449 ns at ss_cold
+(write_skew on the extracted slice, signoff sim on the tree of commit a56ca59). The flow holds
+those five lines within the window of wl_en at each Liberty corner, 0.117 ns at the fast one and
+0.449 ns at the slow one. The decoder delays wl_en by six delay cells and a buffer for that window.
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,

@@ -12,8 +12,8 @@ wordline underdrive of the row decoder over all eight codes
 vdd vdd 0 {vdd}
 
 * INPUTS
-* Each input comes from a source through 2 kOhm with 150 ps edges. Each access takes 10 ns as in
-* the sequencer's read: rd and wl_en rise at E0, wl_en falls at E1 and rd at E3, 2.5 ns before the
+* Each input comes from a source through 2 kOhm with 150 ps edges. Each access takes 20 ns as in
+* the sequencer's read: rd and wl_en rise at E0, wl_en falls at E1 and rd at E3, 5 ns before the
 * next E0. The code changes while rd is low, and every access selects row 9.
 va1 a1_src 0 {vdd}
 ra1 a1_src a1 2k
@@ -23,17 +23,17 @@ va3 a3_src 0 0
 ra3 a3_src a3 2k
 va4 a4_src 0 {vdd}
 ra4 a4_src a4 2k
-ven wl_en_src 0 pulse(0 {vdd} 1n 150p 150p 2.35n 10n)
+ven wl_en_src 0 pulse(0 {vdd} 1n 150p 150p 4.85n 20n)
 ren wl_en_src wl_en 2k
-vrd rd_src 0 pulse(0 {vdd} 1n 150p 150p 7.35n 10n)
+vrd rd_src 0 pulse(0 {vdd} 1n 150p 150p 14.85n 20n)
 rrd rd_src rd 2k
-vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 7.35n 10n)
+vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 14.85n 20n)
 rpre pre_src pre_n 2k
-vc0 code0_src 0 pwl(0 0 9.5n 0 9.65n {vdd} 19.5n {vdd} 19.65n 0 29.5n 0 29.65n {vdd} 39.5n {vdd} 39.65n 0 49.5n 0 49.65n {vdd} 59.5n {vdd} 59.65n 0 69.5n 0 69.65n {vdd})
+vc0 code0_src 0 pwl(0 0 19.5n 0 19.65n {vdd} 39.5n {vdd} 39.65n 0 59.5n 0 59.65n {vdd} 79.5n {vdd} 79.65n 0 99.5n 0 99.65n {vdd} 119.5n {vdd} 119.65n 0 139.5n 0 139.65n {vdd})
 rc0 code0_src code0 2k
-vc1 code1_src 0 pwl(0 0 19.5n 0 19.65n {vdd} 39.5n {vdd} 39.65n 0 59.5n 0 59.65n {vdd})
+vc1 code1_src 0 pwl(0 0 39.5n 0 39.65n {vdd} 79.5n {vdd} 79.65n 0 119.5n 0 119.65n {vdd})
 rc1 code1_src code1 2k
-vc2 code2_src 0 pwl(0 0 39.5n 0 39.65n {vdd})
+vc2 code2_src 0 pwl(0 0 79.5n 0 79.65n {vdd})
 rc2 code2_src code2 2k
 
 * DECODER
@@ -100,10 +100,10 @@ cwl13 wl13 0 6f $ wordline wire, 32 um
 cwl14 wl14 0 6f $ wordline wire, 32 um
 cwl15 wl15 0 6f $ wordline wire, 32 um
 
-.save v(wl_en) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdec.vwl) v(xdec.xud.hdr_off) v(xdec.xud.leg_n2) v(xdec.in_n9) v(xdec.wl_rep)
+.save v(wl_en) v(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdec.vwl) v(xdec.xud.hdr_off) v(xdec.xud.leg_n2) v(xdec.in_n9) v(rwl)
 
 .control
-tran 10p 80n
+tran 10p 160n
 let supply = v(vdd)[0]
 let en_half = 0.5 * supply
 let turn_off = 0.1 * supply
@@ -114,25 +114,25 @@ let turn_off = 0.1 * supply
 meas tran level_000 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=0n
 let wl_ratio_000 = level_000 / supply
 echo wl_ratio_000 = $&wl_ratio_000
-meas tran level_001 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=10n
+meas tran level_001 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=20n
 let wl_ratio_001 = level_001 / supply
 echo wl_ratio_001 = $&wl_ratio_001
-meas tran level_010 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=20n
+meas tran level_010 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=40n
 let wl_ratio_010 = level_010 / supply
 echo wl_ratio_010 = $&wl_ratio_010
-meas tran level_011 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=30n
+meas tran level_011 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=60n
 let wl_ratio_011 = level_011 / supply
 echo wl_ratio_011 = $&wl_ratio_011
-meas tran level_100 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=40n
+meas tran level_100 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=80n
 let wl_ratio_100 = level_100 / supply
 echo wl_ratio_100 = $&wl_ratio_100
-meas tran level_101 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=50n
+meas tran level_101 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=100n
 let wl_ratio_101 = level_101 / supply
 echo wl_ratio_101 = $&wl_ratio_101
-meas tran level_110 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=60n
+meas tran level_110 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=120n
 let wl_ratio_110 = level_110 / supply
 echo wl_ratio_110 = $&wl_ratio_110
-meas tran level_111 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=70n
+meas tran level_111 find v(wl9) when v(xdec.in_n9)=$&turn_off rise=1 td=140n
 let wl_ratio_111 = level_111 / supply
 echo wl_ratio_111 = $&wl_ratio_111
 
@@ -140,8 +140,8 @@ echo wl_ratio_111 = $&wl_ratio_111
 let low = 0.1 * level_011
 let high = 0.9 * level_011
 let half = 0.5 * level_011
-meas tran wl_rise trig v(wl9) val=$&low rise=1 td=30n targ v(wl9) val=$&high rise=1 td=30n
-meas tran wl_delay trig v(wl_en) val=$&en_half rise=1 td=30n targ v(wl9) val=$&half rise=1 td=30n
+meas tran wl_rise trig v(wl9) val=$&low rise=1 td=60n targ v(wl9) val=$&high rise=1 td=60n
+meas tran wl_delay trig v(wl_en) val=$&en_half rise=1 td=60n targ v(wl9) val=$&half rise=1 td=60n
 let wl_rise_ns = wl_rise * 1e9
 let wl_delay_ns = wl_delay * 1e9
 echo wl_rise_ns = $&wl_rise_ns
@@ -150,7 +150,7 @@ echo wl_delay_ns = $&wl_delay_ns
 * CODE 111 RISE
 let low = 0.1 * level_111
 let high = 0.9 * level_111
-meas tran wl_rise_111 trig v(wl9) val=$&low rise=1 td=70n targ v(wl9) val=$&high rise=1 td=70n
+meas tran wl_rise_111 trig v(wl9) val=$&low rise=1 td=140n targ v(wl9) val=$&high rise=1 td=140n
 let wl_rise_111_ns = wl_rise_111 * 1e9
 echo wl_rise_111_ns = $&wl_rise_111_ns
 
@@ -162,9 +162,9 @@ echo monotonic = $&monotonic
 let hdr_mark = 0.9 * supply
 let leg_mark = 0.1 * supply
 let start_mark = 0.05 * supply
-meas tran t_hdr_off when v(xdec.xud.hdr_off)=$&hdr_mark rise=1 td=70n
-meas tran t_leg_closed when v(xdec.xud.leg_n2)=$&leg_mark fall=1 td=70n
-meas tran t_wl_start when v(wl9)=$&start_mark rise=1 td=70n
+meas tran t_hdr_off when v(xdec.xud.hdr_off)=$&hdr_mark rise=1 td=140n
+meas tran t_leg_closed when v(xdec.xud.leg_n2)=$&leg_mark fall=1 td=140n
+meas tran t_wl_start when v(wl9)=$&start_mark rise=1 td=140n
 let header_lead_ns = (t_wl_start - t_hdr_off) * 1e9
 let leg_lead_ns = (t_wl_start - t_leg_closed) * 1e9
 echo header_lead_ns = $&header_lead_ns

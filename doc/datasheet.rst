@@ -2,8 +2,8 @@ arolow-sram datasheet
 =====================
 
 arolow-sram is a 256-bit single-port 6T SRAM macro in SKY130. The array has 16 rows of 16 cells,
-and a 2:1 column mux gives 32 words of 8 bits. Each access takes four edges of clk4, so a 400 MHz
-clk4 gives 100 MHz accesses. Reads lower the selected wordline below VDD by charge sharing with
+and a 2:1 column mux gives 32 words of 8 bits. Each access takes four edges of clk4, so a 200 MHz
+clk4 gives 50 MHz accesses. Reads lower the selected wordline below VDD by charge sharing with
 binary-weighted MOS capacitors chosen by code[2:0], which raises the read static noise margin.
 Writes, and reads at code 000, drive the wordline to VDD. Every transistor is an nfet_01v8 or a
 pfet_01v8.
@@ -25,7 +25,8 @@ named beside them.
    * - Temperature
      - -20 to 85 C
    * - Access rate
-     - one access every four clk4 edges (100 MHz at a 400 MHz clk4)
+     - one access every four clk4 edges (50 MHz at a 200 MHz clk4); at 400 MHz the sequencer's
+       flops leave no room for the gate on every request path at the slow Liberty corner
    * - Read access, E0 to q
      - 4.68 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
    * - Read energy
@@ -131,8 +132,8 @@ next request can be taken at the fourth edge after it.
 ===== ================================================== ==================================================
 Edge  Read                                               Write
 ===== ================================================== ==================================================
-E0    a and col_sel set, pre_n, rd and wl_en high        a, col_sel and d set, pre_n stays low
-E1    wl_en low, sae high                                pre_n, wl_en and wr_en high
+E0    a and col_sel set, pre_n, rd, wl_en and sae high   a, col_sel and d set, pre_n stays low
+E1    wl_en low                                          pre_n, wl_en and wr_en high
 E2                                                       wl_en low
 E3    dout captured from q, then sae, rd and pre_n low   wr_en and pre_n low
 ===== ================================================== ==================================================
@@ -149,8 +150,8 @@ to scale.
    pre_n, rd       __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
    wl_en           __|‾‾‾‾‾‾‾‾‾|_______________________________________
    wl (inside)     ______|‾|___________________________________________
-   sae             ____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
-   q (read of 0)   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   sae             __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+   q (read of 0)   ‾‾‾‾‾‾‾‾|________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    dout            ================================X===================
 
    Write
@@ -161,9 +162,10 @@ to scale.
    wl_en           ____________|‾‾‾‾‾‾‾‾‾|_____________________________
    wl (inside)     ________________|‾‾‾‾‾‾‾‾‾|_________________________
 
-A read wordline is closed by the replica row once the bitlines have split, about 0.6 ns after it
-opens at tt, so it does not follow wl_en down. A write keeps the whole wl_en window. The timing
-that the chip must hold is:
+A read wordline is closed by the replica column once its bitline has tripped the detector, about
+0.2 ns after it opens at tt, so it does not follow wl_en down, and the sense amplifiers fire once
+the row has closed, while sae is high. A write keeps the whole wl_en window. The timing that the
+chip must hold is:
 
 .. list-table::
    :header-rows: 1
@@ -171,16 +173,17 @@ that the chip must hold is:
 
    * - Requirement
      - Value
-   * - a, col_sel, pre_n and rd settled after wl_en at the macro pins (read window)
-     - within 0.149 ns (ff_hot, 1.95 V, 85 C, write_skew)
+   * - a, col_sel, pre_n, rd and sae settled after wl_en at the macro pins (read window)
+     - within 0.117 ns (ff_hot, 1.95 V, 85 C, write_skew on the tree of commit a56ca59)
    * - q valid after E0 (read access)
-     - 4.68 ns at worst, captured at E3, 7.5 ns after E0
+     - within 6 ns, captured at E3, 15 ns after E0
    * - rst_n low
      - at least two rising edges of clk4
 
 The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
 slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
-VDD. It is 0.154 ns at ff_hot and -20 C, and 0.569 ns at ss_cold.
+VDD. It is 0.121 ns at ff_hot and -20 C, and 0.449 ns at ss_cold (write_skew on the tree of
+commit a56ca59).
 
 Operating conditions
 --------------------

@@ -7,6 +7,11 @@ xbuf_pre_right pre_n pre_n_right vdd vss buffer
 xbuf_wl_en wl_en wl_en_b vdd vss buffer
 xbuf_rd rd rd_b vdd vss buffer
 xbuf_sae sae sae_b vdd vss buffer
+xbuf_wr_en wr_en wr_en_b vdd vss buffer
+xbuf_sel0 col_sel0 sel0 vdd vss buffer
+xbuf_sel1 col_sel1 sel1 vdd vss buffer
+xinv_sel0 sel0 sel0_n vdd vss inverter
+xinv_sel1 sel1 sel1_n vdd vss inverter
 
 * SENSE GATES
 * sae opens the window at E0, and done fires the latch tails once the replica has tripped and the
@@ -14,11 +19,6 @@ xbuf_sae sae sae_b vdd vss buffer
 xfire sae_b done fire_n vdd vss nand2
 xdrv_left fire_n sae_left vdd vss inverter
 xdrv_right fire_n sae_right vdd vss inverter
-xbuf_wr_en wr_en wr_en_b vdd vss buffer
-xbuf_sel0 col_sel0 sel0 vdd vss buffer
-xbuf_sel1 col_sel1 sel1 vdd vss buffer
-xinv_sel0 sel0 sel0_n vdd vss inverter
-xinv_sel1 sel1 sel1_n vdd vss inverter
 
 * CONTROL WIRE
 * Each line crosses the macro, about 80 um of metal2.

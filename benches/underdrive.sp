@@ -27,8 +27,6 @@ ven wl_en_src 0 pulse(0 {vdd} 1n 150p 150p 4.85n 20n)
 ren wl_en_src wl_en 2k
 vrd rd_src 0 pulse(0 {vdd} 1n 150p 150p 14.85n 20n)
 rrd rd_src rd 2k
-vpre pre_src 0 pulse(0 {vdd} 1n 150p 150p 14.85n 20n)
-rpre pre_src pre_n 2k
 vc0 code0_src 0 pwl(0 0 19.5n 0 19.65n {vdd} 39.5n {vdd} 39.65n 0 59.5n 0 59.65n {vdd} 79.5n {vdd} 79.65n 0 99.5n 0 99.65n {vdd} 119.5n {vdd} 119.65n 0 139.5n 0 139.65n {vdd})
 rc0 code0_src code0 2k
 vc1 code1_src 0 pwl(0 0 39.5n 0 39.65n {vdd} 79.5n {vdd} 79.65n 0 119.5n 0 119.65n {vdd})
@@ -41,8 +39,10 @@ xdec a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 
 + vdd vdd vdd vdd vdd 0 row_decoder
 
 * REPLICA COLUMN
-* Precharged except from rd's rise to its fall, as pre_n is in a read, so done closes each row.
-xreplica rbl rblb rwl pre_n vdd 0 replica_column
+* Its precharge stays on, so rbl never trips the detector and each wordline stays up for the whole
+* wl_en window, long enough to settle at the level that the charge sharing sets. In a macro read
+* the replica closes the row after about 0.2 ns at tt, before the wordline has quite settled.
+xreplica rbl rblb rwl 0 vdd 0 replica_column
 
 * WORDLINE LOADS
 * Every access selects row 9, which carries its sixteen cells with their bitlines held at VDD and

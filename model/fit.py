@@ -73,10 +73,10 @@ def need(values, names, deck):
 # The slice's own harness (control, row decoder, replica column, loads and the extracted slice)
 # with its bridges replaced by sources, so the read of 0 runs at each code from one edge of
 # pre_n, wl_en, rd and sae at the pins, all at 50% at 1.1 ns. wl_en falls at E1, 5 ns later.
-# Each code gives the rise of the wordline and rwl to VDD/2, the replica's discharge from the
-# wordline's rise to done, done to the latch tails, the read pulse and the split at the tail. The
-# rate is that split over the time the wordline was up before the tail. done cuts the wordline
-# short of its underdriven level, so its peak is printed, not the level.
+# Each code gives the rise of the wordline and rwl to VDD/2, the wordline's rise to done (which
+# includes the close of the row), done to the latch tails, the read pulse, the bitline swing at
+# the close and the split at the tail. done cuts the wordline short of its underdriven level, so
+# its peak is printed, not the level.
 BRIDGES = re.compile(r"^(\.model\s+to_(analog|digital)|adac|aadc)\b", re.I)
 
 
@@ -105,7 +105,7 @@ vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vsae sae_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vcol_sel0 col_sel0_s 0 {VDD}
 {"".join(f"v{name} {name}_s 0 0{chr(10)}" for name in low)}
-.save v(wl_en_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(dl0) v(dlb0) v(q0)
+.save v(wl_en_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(bl0) v(blb0) v(dl0) v(dlb0) v(q0)
 .control
 {"".join(f'''alterparam code={code}
 reset
@@ -119,10 +119,12 @@ meas tran rwl{code} when v(rwl)={VDD / 2} rise=1
 meas tran done{code} when v(done)={VDD / 2} rise=1
 meas tran tail{code} when v(sae_left)={VDD / 2} rise=1
 meas tran down{code} when v(wl0)={VDD / 2} fall=1
-meas tran dl{code} find v(dl0) at=$&tail{code}
-meas tran dlb{code} find v(dlb0) at=$&tail{code}
+meas tran bl_close{code} find v(bl0) at=$&down{code}
+meas tran blb_close{code} find v(blb0) at=$&down{code}
+meas tran dl_tail{code} find v(dl0) at=$&tail{code}
+meas tran dlb_tail{code} find v(dlb0) at=$&tail{code}
 meas tran held{code} find v(q0) at=$&tail{code}
-meas tran q{code} when v(q0)={VDD / 2} fall=1
+meas tran resolved{code} when v(q0)={VDD / 2} fall=1
 destroy all
 ''' for code in CODES)}
 quit
@@ -135,13 +137,17 @@ quit
 
     peaks, replicas, held = each("peak", 1), each("replica", 1), each("held", 1)
     edges, gates, ups, rwls, dones = each("edge"), each("gates"), each("up"), each("rwl"), each("done")
-    tails, downs, qs = each("tail"), each("down"), each("q")
-    splits = [1e3 * (dlb - dl) for dl, dlb in zip(each("dl", 1), each("dlb", 1))]
+    tails, downs, qs = each("tail"), each("down"), each("resolved")
+    splits = [1e3 * (dlb - dl) for dl, dlb in zip(each("dl_tail", 1), each("dlb_tail", 1))]
+    swings = [1e3 * (blb - bl) for bl, blb in zip(each("bl_close", 1), each("blb_close", 1))]
 
-    # The model fires the tails at the later of sae and done, and takes q from the latch alone.
+    # The model fires the tails at the later of sae and done, takes the split at the tails as
+    # fixed by the close, and q from the latch alone.
     for code in CODES:
         if dones[code] < gates[code]:
             sys.exit(f"model_fit: done rose before sae opened the sense gates at code {code}")
+        if tails[code] < downs[code]:
+            sys.exit(f"model_fit: the latch tails rose before the row closed at code {code}")
         if held[code] < VDD / 2:
             sys.exit(f"model_fit: q fell before the latch tails rose at code {code}")
         if splits[code] <= 0:
@@ -152,8 +158,7 @@ quit
 
     return {"peak": peaks, "replica": replicas, "row": between(edges, ups), "rwl": between(edges, rwls),
             "detect": between(ups, dones), "sae": between(dones, tails), "open": between(edges, gates),
-            "pulse": between(ups, downs), "latch": between(tails, qs), "split": splits,
-            "rate": [split / (min(tail, down) - up) for split, tail, down, up in zip(splits, tails, downs, ups)]}
+            "pulse": between(ups, downs), "latch": between(tails, qs), "swing": swings, "split": splits}
 
 
 # LATCH
@@ -354,7 +359,7 @@ if __name__ == "__main__":
     t_latch, tau_latch = latch_runs()
     parameters = {"vdd": VDD, "t_line": T_LINE, "t_open": sum(chain["open"]) / len(CODES),
                   "t_sae": sum(chain["sae"]) / len(CODES), "t_latch": t_latch, "tau_latch": tau_latch}
-    for name in ("row", "detect", "pulse", "rate"):
+    for name in ("row", "detect", "split"):
         parameters |= {f"{name}{k}": chain[name][k] for k in CODES}
     extracted, drop_mv, slice_split = slice_run(code)
     offsets = offset_runs(drop_mv)
@@ -369,12 +374,15 @@ if __name__ == "__main__":
         print(f"rwl_peak{k} = {chain['replica'][k] / VDD:.4f}")
         print(f"rwl{k}_ns = {chain['rwl'][k]:.4f}")
         print(f"sae{k}_ns = {chain['sae'][k]:.4f}")
-        print(f"split{k}_mv = {chain['split'][k]:.1f}")
+        print(f"pulse{k}_ns = {chain['pulse'][k]:.4f}")
+        print(f"swing{k}_mv = {chain['swing'][k]:.1f}")
         print(f"latch{k}_ns = {chain['latch'][k]:.4f}")
     print(f"model_access_ns = {model:.4f}")
     print(f"slice_access_ns = {extracted:.4f}")
     print(f"slice_split_mv = {slice_split:.1f}")
     print(f"error_pct = {100 * abs(model - extracted) / extracted:.3f}")
+    print(f"smallest_split_mv = {min(chain['split']):.1f}")
+    print(f"split_sigmas = {min(chain['split']) / parameters['sigma_offset']:.2f}")
     print(f"cm_drop_mv = {drop_mv:.1f}")
     for seed, offset in zip(OFFSET_SEEDS, offsets):
         print(f"offset{seed}_mv = {offset:.2f}")

@@ -25,9 +25,8 @@ module sram_model (
     real tau_latch    = 0.0;  // ns, latch regeneration time constant
     real sigma_offset = 0.0;  // mV, sense amplifier offset sigma
     real row [8];             // ns, wl_en at the pin to the selected wordline at 50%, each code
-    real detect [8];          // ns, wordline at 50% to done, each code
-    real pulse [8];           // ns, read pulse, wordline up to wordline down at 50%, each code
-    real rate [8];            // mV/ns, cell read current over the line capacitance, each code
+    real detect [8];          // ns, wordline at 50% to done, after the row has closed, each code
+    real split [8];           // mV, data line split at the latch tails, each code
     bit  timed = 1'b0;
 
     localparam real T_CLOCK = 5.0;  // ns, clk4 period; dout is captured 3 periods after E0
@@ -38,11 +37,10 @@ module sram_model (
         integer handle, count;
         real    value;
 
-        foreach (rate[k]) begin
+        foreach (split[k]) begin
             row[k] = 0.0;
             detect[k] = 0.0;
-            pulse[k] = 0.0;
-            rate[k] = 1.0e6;
+            split[k] = 0.0;
         end
         if ($value$plusargs("params=%s", file)) begin
             handle = $fopen(file, "r");
@@ -74,22 +72,14 @@ module sram_model (
                     "detect5":      detect[5] = value;
                     "detect6":      detect[6] = value;
                     "detect7":      detect[7] = value;
-                    "pulse0":       pulse[0] = value;
-                    "pulse1":       pulse[1] = value;
-                    "pulse2":       pulse[2] = value;
-                    "pulse3":       pulse[3] = value;
-                    "pulse4":       pulse[4] = value;
-                    "pulse5":       pulse[5] = value;
-                    "pulse6":       pulse[6] = value;
-                    "pulse7":       pulse[7] = value;
-                    "rate0":        rate[0] = value;
-                    "rate1":        rate[1] = value;
-                    "rate2":        rate[2] = value;
-                    "rate3":        rate[3] = value;
-                    "rate4":        rate[4] = value;
-                    "rate5":        rate[5] = value;
-                    "rate6":        rate[6] = value;
-                    "rate7":        rate[7] = value;
+                    "split0":       split[0] = value;
+                    "split1":       split[1] = value;
+                    "split2":       split[2] = value;
+                    "split3":       split[3] = value;
+                    "split4":       split[4] = value;
+                    "split5":       split[5] = value;
+                    "split6":       split[6] = value;
+                    "split7":       split[7] = value;
                     default: $fatal(1, "sram_model: unknown parameter %s in %s", name, file);
                 endcase
             end
@@ -122,12 +112,12 @@ module sram_model (
 
     // READ PATH
     // sae rises with wl_en at E0 and only opens the sense gates. The wordline is at VDD/2 t_line +
-    // row after E0, and the replica column raises done detect later. The tails fire t_sae after
-    // the later of done and sae at the gates, and the split is the cell's rate over the time the
-    // wordline was up before them. The latch then sets q in t_latch plus tau_latch times the log of
-    // vdd over the split. A split under six offset sigmas gives x, and so does a q that would come
-    // after the capture edge E3.
-    real t_e0, wordline_up, wordline_down, done_at, gates_open, tail_at, split_mv, q_at;
+    // row after E0, and done rises detect later, once the replica has tripped and the row has
+    // closed. The tails fire t_sae after the later of done and sae at the gates, on the split that
+    // the closed bitlines have shared with the data lines. The latch then sets q in t_latch plus
+    // tau_latch times the log of vdd over the split. A split under six offset sigmas gives x, and
+    // so does a q that would come after the capture edge E3.
+    real t_e0, wordline_up, done_at, gates_open, tail_at, split_mv, q_at;
     real access_ns = 0.0;
 
     initial q = '1;
@@ -144,11 +134,10 @@ module sram_model (
             q <= memory[word];
         end else begin
             wordline_up = t_e0 + t_line + row[code];
-            wordline_down = wordline_up + pulse[code];
             done_at = wordline_up + detect[code];
             gates_open = t_e0 + t_line + t_open;
             tail_at = ((done_at > gates_open) ? done_at : gates_open) + t_sae;
-            split_mv = rate[code] * (((tail_at < wordline_down) ? tail_at : wordline_down) - wordline_up);
+            split_mv = split[code];
             if (split_mv > 1.0e3 * vdd) split_mv = 1.0e3 * vdd;
             if (split_mv <= 0.0) split_mv = 1.0e-3;
             q_at = tail_at + t_latch + tau_latch * $ln(1.0e3 * vdd / split_mv);

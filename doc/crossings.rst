@@ -314,3 +314,77 @@ or less (3.6e-6 VDD at C1). No row judges it, and underdrive gives the level.
 
 The three benches that print a wordline level at code 011 no longer agree within 0.4% of VDD. At
 ss, 1.4 V and -20 C, read_snm prints 0.840 VDD, slice_read 0.832 VDD and underdrive 0.823 VDD.
+
+Replica-timed read
+------------------
+
+Once the read was timed by the replica column, slice_read ran again at each crossing, on the
+extracted slice with the schematic decoder and control (``signoff sim`` on the tree of commit
+18b3f53, 25 December 2026, C5 from the scratch configuration described above). The split is the
+one at the latch tails, the common mode is the drop of the latch inputs below VDD when the tails
+fire, and wl_on is the time the wordline is above half of VDD in the read of 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 12 14 12 16
+
+   * - Crossing
+     - Condition
+     - Access
+     - Split
+     - Common mode
+     - wl_on
+     - Rows
+   * - C1
+     - ss_cold, 1.95 V, -20 C
+     - 3.21 ns
+     - 537 mV
+     - 195 mV
+     - 0.22 ns
+     - all met
+   * - C2
+     - ff_hot, 1.4 V, 85 C
+     - 3.60 ns
+     - 371 mV
+     - 131 mV
+     - 0.30 ns
+     - all met
+   * - C4
+     - ff_hot, 1.95 V, -20 C
+     - 2.77 ns
+     - 623 mV
+     - 242 mV
+     - 0.16 ns
+     - all met
+   * - C5
+     - ss_low_rc, 1.4 V, -20 C
+     - 5.19 ns
+     - 329 mV
+     - 114 mV
+     - 0.54 ns
+     - all met
+   * - C5
+     - ss_low_rc, 1.4 V, 85 C
+     - 4.67 ns
+     - 326 mV
+     - 108 mV
+     - 0.46 ns
+     - all met
+   * - C5
+     - ff_high_rc, 1.95 V, 85 C
+     - 2.80 ns
+     - 562 mV
+     - 212 mV
+     - 0.17 ns
+     - all met
+   * - C5
+     - ff_high_rc, 1.4 V, -20 C
+     - 3.79 ns
+     - 400 mV
+     - 146 mV
+     - 0.32 ns
+     - all met
+
+C3 (ss, 85 C, 1.4 V) is in the rows. With the extracted slice the capacitance corners now matter
+a little: ss_low_rc reads somewhat faster than ss_cold with its high capacitance (README,
+Results). Nothing broke at the crossings, and nothing was mended.

@@ -174,7 +174,7 @@ chip must hold is:
    * - Requirement
      - Value
    * - a, col_sel, pre_n, rd and sae settled after wl_en at the macro pins (read window)
-     - within 0.117 ns (ff_hot, 1.95 V, 85 C, write_skew on the tree of commit a56ca59)
+     - within 0.126 ns (ff_hot, 1.95 V, 85 C, write_skew on the tree of commit 166be28)
    * - q valid after E0 (read access)
      - within 6 ns, captured at E3, 15 ns after E0
    * - rst_n low
@@ -182,8 +182,8 @@ chip must hold is:
 
 The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
 slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
-VDD. It is 0.121 ns at ff_hot and -20 C, and 0.449 ns at ss_cold (write_skew on the tree of
-commit a56ca59).
+VDD. It is 0.129 ns at ff_hot and -20 C, and 0.469 ns at ss_cold (write_skew on the tree of
+commit 166be28).
 
 Operating conditions
 --------------------

@@ -244,6 +244,10 @@ The fix is open. A read pulse that ends at the intended split keeps the inputs n
 latch meets its budget. Until then the split at sae stays above six of these sigmas in every run
 so far (335 mV at ss_cold and 1271 mV at sf_cold with a 3 sigma weak pass gate).
 
+The replica-timed read closed it. The latch inputs now sit 90 to 215 mV below VDD when the tails
+fire (slice_read on the extracted slice, tree of commit 728b857), and sa_offset centred there reads
+12.6 mV at tt and 14.1 mV at sf_cold over ten samples (signoff sim on the tree of commit 4844b00).
+
 Layout: implant necks that Magic passed
 ---------------------------------------
 
@@ -307,6 +311,10 @@ reads about 10 mV.
 On the extracted slice the common mode at sae is 625, 203, 639, 655 and 241 mV below VDD at tt,
 ss_cold, ff_hot, sf_cold and fs_hot (slice_read), and sa_offset centred there reads 10.7, 10.6,
 17.1, 124.2 and 9.6 mV of sigma (sign-off run of commit 00278c4).
+
+The replica-timed read met the goal: the row closes a few hundred mV into the bitline's fall and
+the amplifiers fire on the closed row, so the latch inputs stay near VDD. README (Results) gives
+the split, the sigma and the goal from the sign-off run.
 
 Timed model: q before sae at ff_hot
 -----------------------------------

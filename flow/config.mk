@@ -32,10 +32,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
 # READ WINDOW
 # wl_en at the macro pin to the decoder's gated enable, less the slower line path, from write_skew
 # on the extracted slice with the replica-timed read: at ff_hot the shorter of -20 and 85 C at
-# 1.95 V, and at ss_cold (signoff sim on the tree of commit a56ca59). The SDC holds the slow
+# 1.95 V, and at ss_cold (signoff sim on the tree of commit 166be28). The SDC holds the slow
 # corner's, and flow/figures.tcl both.
-export READ_WINDOW_FAST_NS = 0.117
-export READ_WINDOW_SLOW_NS = 0.449
+export READ_WINDOW_FAST_NS = 0.126
+export READ_WINDOW_SLOW_NS = 0.469
 
 # PORTS
 # The macro lines leave their flops with no port buffer, which would add about 0.5 ns at the slow

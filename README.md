@@ -107,10 +107,12 @@ A read cannot wait an edge within its access time, so a, col_sel, pre_n, rd and 
 before the delayed wl_en reaches the row gates. The read window is the time from wl_en at the
 macro pin to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the
 pin to its predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At
-ff_hot and 1.95 V it is 0.117 ns at 85 C and 0.121 ns at -20 C, and 0.449 ns at ss_cold
-(write_skew on the extracted slice, signoff sim on the tree of commit a56ca59). The flow holds
-those five lines within the window of wl_en at each Liberty corner, 0.117 ns at the fast one and
-0.449 ns at the slow one. The decoder delays wl_en by six delay cells and a buffer for that window.
+ff_hot and 1.95 V it is 0.126 ns at 85 C and 0.129 ns at -20 C, and 0.469 ns at ss_cold
+(write_skew on the extracted slice, signoff sim on the tree of commit 166be28). The flow holds
+those five lines within the window of wl_en at each Liberty corner, 0.126 ns at the fast one and
+0.469 ns at the slow one. At the window's edge a late rd costs the most: the split falls to 0.96
+of the on-time read at ff_hot and -20 C, and to 0.89 at ss_cold and -20 C, where no row judges
+it and the routed lines arrive 0.31 ns after wl_en. The decoder delays wl_en by six delay cells and a buffer for that window.
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,

@@ -388,3 +388,7 @@ fire, and wl_on is the time the wordline is above half of VDD in the read of 0.
 C3 (ss, 85 C, 1.4 V) is in the rows. With the extracted slice the capacitance corners now matter
 a little: ss_low_rc reads somewhat faster than ss_cold with its high capacitance (README,
 Results). Nothing broke at the crossings, and nothing was mended.
+
+The wl_underdrive cell was resized for read energy after these runs (commit 166be28), which moves
+the code-011 level by up to 0.04 VDD at the corners. The crossings were not run again on it. The
+rows at the locked corners in README (Results) cover the final cell.

@@ -1,17 +1,19 @@
 .subckt replica_column rbl rblb rwl pre_n vdd vss
 
 * ACTIVE CELLS
-* Four replica cells on rwl pull rbl four times as fast as a cell pulls its bitline, so rbl trips
-* the detector as the selected wordline reaches half its level, and the row closes with the
-* bitline a few hundred mV down. Three cells swing the bitlines 0.86 V at tt against 0.80 V with
-* four, which still split 291 mV at fs, 85 C and 1.4 V, the worst of the corners.
+* Three replica cells on rwl pull rbl three times as fast as a cell pulls its bitline, so the
+* detector trips while the selected wordline is still near its level, and the row closes with the
+* bitline a few hundred mV down. The fewer the cells, the larger the share of the close loop that
+* the cells' own current sets, which is what tracks a slow nfet: with four cells the split at fs,
+* 85 C and 1.4 V was 239 mV against the 240 mV of split_hot_cold, with three it is 273 mV, for a
+* bitline swing at tt of 0.74 V against 0.68 V (slice_read on commit b4daad2 and on the same tree with three cells).
 xcell0 rbl rblb rwl vdd vss replica_cell
 xcell1 rbl rblb rwl vdd vss replica_cell
 xcell2 rbl rblb rwl vdd vss replica_cell
-xcell3 rbl rblb rwl vdd vss replica_cell
 
 * IDLE CELLS
 * Wordline on vss. Each leaks toward 0, as the worst stored pattern of a real column does.
+xcell3 rbl rblb vss vdd vss replica_cell
 xcell4 rbl rblb vss vdd vss replica_cell
 xcell5 rbl rblb vss vdd vss replica_cell
 xcell6 rbl rblb vss vdd vss replica_cell

@@ -16,7 +16,7 @@ not pay for the gain.
 A read is timed by the cells. A replica column of sixteen replica cells, bitcells whose storage
 node is tied so that they always read 0, sits beside the array on its own bitline rbl with a real
 column's precharge and wire. A replica wordline rwl, driven from vwl through a copy of a row's
-gated predecode stage and row gate, opens four of them on every read. When rbl falls to a
+gated predecode stage and row gate, opens three of them on every read. When rbl falls to a
 detector's threshold, trip pulls the pb predecode lines low and closes the selected row and rwl.
 done rises once rbl has tripped and rwl is down again, and the sense amplifiers fire when done and
 the sequencer's sae are both high, so they read a closed row. The split at the latch and the

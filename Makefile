@@ -145,14 +145,15 @@ traffic: $(RECORD_CORNERS:%=$(RECORDS)/%/params.txt) $(RECORDS)/records.vvp
 SWEEPS ?= $(BUILD)/sweeps
 SWEEP_CORNERS ?= tt,sf_cold,fs_hot
 SWEEP_SAMPLES ?= 5
+SWEEP_JOBS ?= 2
 SWEEP_NAME = make datasheet-sweeps on commit $$(git describe --always --dirty), $(SWEEP_CORNERS)
 DATASHEET_RUN ?=
 DATASHEET_NAME ?=
 
 datasheet-sweeps: build
-	signoff sim signoff/sram.toml read_snm write_margin --corner $(SWEEP_CORNERS) --at vdd=1.4,1.6,1.8,1.95 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/supply; test $$? -le 1
+	signoff sim signoff/sram.toml read_snm write_margin --corner $(SWEEP_CORNERS) --at vdd=1.4,1.6,1.8,1.95 --samples $(SWEEP_SAMPLES) -j $(SWEEP_JOBS) --out $(SWEEPS)/supply; test $$? -le 1
 	echo "$(SWEEP_NAME)" > $(SWEEPS)/supply/run.txt
-	signoff sim signoff/sram.toml read_snm --corner $(SWEEP_CORNERS) --at code2=0,1 --at code1=0,1 --at code0=0,1 --samples $(SWEEP_SAMPLES) -j 2 --out $(SWEEPS)/codes; test $$? -le 1
+	signoff sim signoff/sram.toml read_snm --corner $(SWEEP_CORNERS) --at code2=0,1 --at code1=0,1 --at code0=0,1 --samples $(SWEEP_SAMPLES) -j $(SWEEP_JOBS) --out $(SWEEPS)/codes; test $$? -le 1
 	echo "$(SWEEP_NAME)" > $(SWEEPS)/codes/run.txt
 
 datasheet-plots:

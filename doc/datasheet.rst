@@ -57,7 +57,7 @@ is set by the chip's configuration.
      - bitline precharge and equalise, on while low
    * - wl_en
      - in
-     - row enable, delayed by four delay cells in the decoder
+     - row enable, delayed by six delay cells and a buffer in the decoder
    * - rd
      - in
      - read; with a code other than 000 it turns the wordline rail's header off

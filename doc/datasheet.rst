@@ -28,13 +28,13 @@ named beside them.
      - one access every four clk4 edges (50 MHz at a 200 MHz clk4); at 400 MHz the sequencer's
        flops leave no room for the gate on every request path at the slow Liberty corner
    * - Read access, E0 to q
-     - 4.68 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
+     - 5.23 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
    * - Read energy
-     - 4.15 pJ at code 011, 3.96 pJ at code 000 (tt, 1.8 V, 27 C)
+     - 3.21 pJ at code 011, 3.23 pJ at code 000 (tt, 1.8 V, 27 C), against a limit of 3 pJ
    * - Array standby leakage
-     - 81.5 nA (ff_hot, 1.95 V, 85 C); the row decoder adds 17.0 uA
+     - 86.6 nA (ff_hot, 1.95 V, 85 C); the row decoder adds 14.6 uA
    * - Default underdrive code
-     - 011, wordline at 0.78 to 0.83 VDD over the corners
+     - 011, wordline at 0.787 to 0.831 VDD over the corners
 
 Pins
 ----
@@ -162,8 +162,9 @@ to scale.
    wl_en           ____________|‾‾‾‾‾‾‾‾‾|_____________________________
    wl (inside)     ________________|‾‾‾‾‾‾‾‾‾|_________________________
 
-A read wordline is closed by the replica column once its bitline has tripped the detector, about
-0.2 ns after it opens at tt, so it does not follow wl_en down, and the sense amplifiers fire once
+A read wordline is closed by the replica column once its bitline has tripped the detector, 0.23 ns
+after it opens at tt and 0.57 ns at ss_cold, -20 C and 1.4 V (slice_read, sign-off run of commit
+d568144), so it does not follow wl_en down, and the sense amplifiers fire once
 the row has closed, while sae is high. A write keeps the whole wl_en window. The timing that the
 chip must hold is:
 
@@ -174,7 +175,7 @@ chip must hold is:
    * - Requirement
      - Value
    * - a, col_sel, pre_n, rd and sae settled after wl_en at the macro pins (read window)
-     - within 0.126 ns (ff_hot, 1.95 V, 85 C, write_skew on the tree of commit 166be28)
+     - within 0.126 ns (ff_hot, 1.95 V, 85 C, write_skew, sign-off run of commit d568144)
    * - q valid after E0 (read access)
      - within 6 ns, captured at E3, 15 ns after E0
    * - rst_n low
@@ -182,8 +183,8 @@ chip must hold is:
 
 The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
 slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
-VDD. It is 0.129 ns at ff_hot and -20 C, and 0.469 ns at ss_cold (write_skew on the tree of
-commit 166be28).
+VDD. It is 0.129 ns at ff_hot and -20 C, and 0.469 ns at ss_cold (write_skew, sign-off run of
+commit d568144).
 
 Operating conditions
 --------------------
@@ -208,10 +209,11 @@ columns as loads. Schematic rows use schematics with estimated wire loads.
 Results
 -------
 
-Every figure comes from one run of .ci/run on a clean clone of commit d5ddd0f: `signoff run
+Every figure comes from one run of .ci/run on a clean clone of commit d568144: `signoff run
 signoff/sram.toml` (SIGNOFF OPEN) and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF
-PASS). The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off report marks every transistor row "on the schematic". The
-Netlist column here gives the netlist that each bench simulates.
+PASS). The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off
+report marks every transistor row "on the schematic". The Netlist column here gives the netlist
+that each bench simulates.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +233,7 @@ Netlist column here gives the netlist that each bench simulates.
      - tt, 1.8 V
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - pattern_corners
      - 0 bit errors
@@ -239,7 +241,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners at 1.4 V
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - pattern_low_supply (stretch)
      - 0 bit errors
@@ -247,95 +249,95 @@ Netlist column here gives the netlist that each bench simulates.
      - sf_cold and fs_hot at 1.3 V
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - read_access
-     - 4.68 ns
+     - 5.23 ns
      - at most 6 ns
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - bitline_split
-     - 504 mV
+     - 273 mV
      - at least 0
-     - ss_cold
+     - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - sa_offset_sigma (stretch)
-     - 124.2 mV
+     - 10.2 mV
      - at most 25 mV
-     - sf_cold, inputs at the extracted slice's common mode
+     - ss_cold, inputs at each corner's common mode
      - 30
      - schematic
-     - d5ddd0f
-     - missed, open
+     - d568144
+     - met
    * - split over offset sigma (goal)
-     - 4.06
+     - 26.9
      - at least 6
      - worst split over worst sigma
      - 30
      - extracted over schematic
-     - d5ddd0f
-     - missed, open
+     - d568144
+     - met
    * - read_snm
-     - 333 mV
+     - 358 mV
      - at least 90 mV
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - snm_gain
-     - 36.3 mV
+     - 50.2 mV
      - at least 30 mV
      - sf_cold, -20 C, 1.4 V, mean
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - write_margin
-     - 305 mV
+     - 285 mV
      - at least 120 mV
      - fs_hot, -20 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - read_energy
-     - 4.15 pJ
+     - 3.21 pJ
      - at most 3 pJ
      - tt, 1.8 V, 27 C
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - missed, open
    * - standby_leakage (stretch)
-     - 81.5 nA
+     - 86.6 nA
      - at most 500 nA
      - ff_hot, 1.95 V, 85 C
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - half_select (own)
-     - 273 mV
+     - 285 mV
      - above 0
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - half_select_tail (own goal)
-     - 242 mV
+     - 250 mV
      - above 0
      - mean less 4.5 sigma
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - unique_errors (own)
      - 0 bit errors
@@ -343,79 +345,79 @@ Netlist column here gives the netlist that each bench simulates.
      - tt
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - code_split (own)
-     - 281 mV
+     - 269 mV
      - at least 72 mV
-     - code 111, ss_cold, 1.4 V
+     - code 111, fs_hot, 1.4 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - code_access (own)
-     - 4.69 ns
+     - 5.57 ns
      - at most 6 ns
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - split_hot_cold (own)
-     - 504 mV
+     - 273 mV
      - at least 240 mV
-     - ss_cold, -20 C, 1.4 V
+     - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - weak_pass_split (own)
-     - 335 mV
+     - 276 mV
      - at least 72 mV
      - ss_cold, pass gate 3 sigma weak
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - reset_overlap (own)
-     - 0.0093 VDD
+     - 0.0016 VDD
      - at most 0.1 VDD
      - ff_hot
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - underdrive_level_011 (own)
-     - 0.783 to 0.823 VDD
+     - 0.787 to 0.831 VDD
      - 0.79 to 0.82 VDD
-     - ff_hot low, cold corners high
+     - ff_hot low, sf_cold high
      - nominal
      - schematic
-     - d5ddd0f
-     - missed, open
+     - d568144
+     - missed, out of reach
    * - underdrive_monotonic (own)
      - 1
      - 1
      - five corners
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - wordline_rise (own)
-     - 0.160 ns
+     - 0.150 ns
      - at most 0.4 ns
      - code 011, sf_cold
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - wordline_rise_111 (own)
-     - 0.322 ns
+     - 0.228 ns
      - at most 0.4 ns
      - code 111, sf_cold
      - nominal
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - write_skew (own)
      - 0 bit errors
@@ -423,7 +425,7 @@ Netlist column here gives the netlist that each bench simulates.
      - five corners
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - late_read_errors (own)
      - 0 bit errors
@@ -431,23 +433,23 @@ Netlist column here gives the netlist that each bench simulates.
      - ff_hot, 1.95 V, -20 and 85 C
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - late_read_split and late_read_split_high (own)
-     - 0.996 to 1.006 of on time
+     - 0.955 to 1.008 of on time
      - 0.9 to 1.1
      - ff_hot, 1.95 V
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - write_margin_fast_cold (own)
-     - 772 mV
+     - 755 mV
      - at least 120 mV
      - ff, -20 C, 1.95 V, worst sample
      - 30
      - schematic
-     - d5ddd0f
+     - d568144
      - met
    * - slice_split (slice.toml, own)
      - 252 mV
@@ -455,15 +457,15 @@ Netlist column here gives the netlist that each bench simulates.
      - ss_cold, the drawn slice alone
      - nominal
      - extracted
-     - d5ddd0f
+     - d568144
      - met
    * - model_agreement
-     - 9.3%
+     - 0.71%
      - at most 15%
-     - fs_hot (1.8 to 6.6% elsewhere)
+     - fs_hot (0.25 to 0.41% elsewhere)
      - nominal
      - model against extracted
-     - d5ddd0f
+     - d568144
      - met
    * - sequencer_bench
      - 0 failures
@@ -471,7 +473,7 @@ Netlist column here gives the netlist that each bench simulates.
      - untimed model, Icarus
      - none
      - RTL
-     - d5ddd0f
+     - d568144
      - met
    * - sequencer_reset
      - 0 unknown outputs
@@ -479,23 +481,23 @@ Netlist column here gives the netlist that each bench simulates.
      - Icarus
      - none
      - RTL
-     - d5ddd0f
+     - d568144
      - met
    * - flow_setup_slack
-     - -2.14 ns
+     - +0.060 ns
      - at least 0
      - slow Liberty corner, 5% derate
      - none
      - routed
-     - d5ddd0f
-     - missed, open
+     - d568144
+     - met
    * - flow_hold_slack
-     - +0.161 ns
+     - +0.089 ns
      - at least 0
      - fast Liberty corner, 5% derate
      - none
      - routed
-     - d5ddd0f
+     - d568144
      - met
    * - flow_violations
      - 0
@@ -503,17 +505,25 @@ Netlist column here gives the netlist that each bench simulates.
      - routed sequencer
      - none
      - routed
-     - d5ddd0f
+     - d568144
+     - met
+   * - launch_delay (own)
+     - 1.642 ns
+     - at most 1.7 ns
+     - slowest clock to output, slow Liberty corner, 5% derate
+     - none
+     - routed
+     - d568144
      - met
 
-The open items and their reasons are in signoff/pending. The read energy, the code-011 level, the
-sense amplifier's offset on the extracted common mode and the sequencer's setup slack are the
-misses that bear on a user of the macro.
+The open items and their reasons are in signoff/pending. The read energy, 0.21 pJ over its limit,
+and the code-011 level, out of its band by up to 0.011 VDD at sf_cold, are the misses that bear on
+a user of the macro.
 
 .. figure:: datasheet_access.png
 
    Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
-   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit d5ddd0f.
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit d568144.
 
 .. figure:: datasheet_margins.png
 
@@ -531,21 +541,21 @@ Underdrive codes
 ----------------
 
 The code selects which of the three binary-weighted capacitors share the wordline rail's charge.
-Each step lowers the level by 0.013 to 0.021 VDD. The step from 000 to 001 is 0.11 to 0.16 VDD,
+Each step lowers the level by 0.009 to 0.017 VDD. The step from 000 to 001 is 0.085 to 0.147 VDD,
 because code 000 keeps the rail on the supply. The level is read as the driver turns off, so code
-000 reads 0.96 to 0.99 VDD.
+000 reads 0.915 to 0.975 VDD (underdrive, sign-off run of commit d568144).
 
 .. figure:: datasheet_wordline.png
 
    Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
-   The band is the underdrive_level_011 limit. Sign-off run of commit d5ddd0f.
+   The band is the underdrive_level_011 limit. Sign-off run of commit d568144.
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
 with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
 from read_snm. Its rail feeds no replica row, so its wordline sits a little above the underdrive
 bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C, Runs at the crossings). The gain is over
 code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
-1.8 V, 27 C, sign-off run of commit d5ddd0f), and the other codes were not run.
+1.8 V, 27 C, sign-off run of commit d568144), and the other codes were not run.
 
 .. list-table::
    :header-rows: 1
@@ -560,64 +570,64 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
      - Gain, fs_hot (mV)
      - Read energy, tt
    * - 000
-     - 0.967
-     - 0.956 to 0.986
+     - 0.937
+     - 0.915 to 0.975
      - 377 / 340
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - 3.96 pJ
+     - 3.23 pJ
    * - 001
      - 0.837
-     - 0.820 to 0.860
+     - 0.817 to 0.858
      - 431 / 395
      - 54 / 55
      - 17 / 43
      - 62 / 63
      - not run
    * - 010
-     - 0.819
-     - 0.802 to 0.840
+     - 0.822
+     - 0.802 to 0.844
      - 440 / 405
      - 63 / 65
      - 23 / 51
      - 72 / 73
      - not run
    * - 011
-     - 0.800
-     - 0.783 to 0.823
+     - 0.807
+     - 0.787 to 0.831
      - 450 / 415
      - 72 / 75
      - 30 / 60
      - 83 / 84
-     - 4.15 pJ
+     - 3.21 pJ
    * - 100
-     - 0.785
-     - 0.767 to 0.808
+     - 0.795
+     - 0.776 to 0.821
      - 457 / 423
      - 80 / 83
      - 36 / 67
      - 91 / 93
      - not run
    * - 101
-     - 0.769
-     - 0.751 to 0.792
+     - 0.781
+     - 0.762 to 0.809
      - 466 / 432
      - 89 / 92
      - 43 / 75
      - 99 / 102
      - not run
    * - 110
-     - 0.754
-     - 0.736 to 0.776
+     - 0.769
+     - 0.749 to 0.797
      - 473 / 440
      - 96 / 100
      - 49 / 82
      - 106 / 110
      - not run
    * - 111
-     - 0.740
-     - 0.721 to 0.763
+     - 0.757
+     - 0.736 to 0.786
      - 481 / 448
      - 104 / 108
      - 55 / 89
@@ -638,8 +648,8 @@ wordline also slows the read, and code_split and code_access are worst at code 1
 Read energy
 -----------
 
-Each block has its own supply in read_energy, at tt, 1.8 V and 27 C (sign-off run of commit
-d5ddd0f).
+Each block has its own supply in read_energy, and each part of the decoder its own, at tt, 1.8 V
+and 27 C (sign-off run of commit d568144). The targets are the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -647,34 +657,49 @@ d5ddd0f).
 
    * - Block
      - Energy a read
-     - Budget
+     - Target
    * - Control buffers
-     - 0.91 pJ
-     - 0.6 pJ
-   * - Decoder and underdrive
-     - 1.59 pJ
+     - 0.80 pJ
+     - 0.55 pJ
+   * - Decoder, underdrive and replica timing
+     - 1.23 pJ
+     - 1.0 pJ
+   * - of which predecode
+     - 0.19 pJ
+     -
+   * - of which gated predecode and row enable
+     - 0.33 pJ
+     -
+   * - of which row gates
+     - 0.10 pJ
+     -
+   * - of which replica timing
+     - 0.29 pJ
+     -
+   * - of which underdrive
+     - 0.32 pJ
+     -
+   * - Array and replica column
      - 0.65 pJ
-   * - Array
-     - 0.89 pJ
-     - 0.28 pJ
+     - 0.5 pJ
    * - Bit slices
-     - 0.76 pJ
-     - 0.45 pJ
+     - 0.53 pJ
+     - 0.5 pJ
    * - Total at code 011
-     - 4.15 pJ
-     - 2.0 pJ (limit 3 pJ)
+     - 3.21 pJ
+     - 2.55 pJ (limit 3 pJ)
    * - Total at code 000
-     - 3.96 pJ
+     - 3.23 pJ
      -
 
-The read wordline stays up about 0.6 ns at tt, so the bitlines and data lines swing about 1.6 V,
-and the decoder drives two rows a read, the selected one and the replica. Design failures (Read
-energy) gives the breakdown and the next step.
+The replica column closes the read wordline 0.23 ns after it opens at tt, and the bitline falls
+0.74 V by then (slice_read, same run). Every block is above its target, and the read is 0.21 pJ
+over the limit. Design failures (Read energy over the limit) gives the attempts.
 
 .. figure:: datasheet_energy.png
 
    Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
-   Sign-off run of commit d5ddd0f.
+   Sign-off run of commit d568144.
 
 Layout
 ------

@@ -86,6 +86,52 @@ A replica bitline discharged by several cells, which closes the row and fires sa
 fallen a set fraction, is the next step, with a lighter replica row. The row stays open with the
 best figure, 4.15 pJ.
 
+The replica-timed read took three more attempts, each at tt, 1.8 V and 27 C:
+
+- Attempt 4, the first cut of the replica column (Bitlines still swinging with the replica
+  column): 4.36 pJ (read_energy on the tree of commit 8b75c88).
+- Attempt 5, the gates of the close loop sized for energy, a row gate cell and a light rwl: 3.36 pJ
+  on a deck cut to four reads (tree of commit 728b857).
+- Attempt 6, the underdrive sized for energy, with a 2/2 reservoir beside the drivers' wells in
+  place of 5/5, leg units of 1/1.1 and minimum gates in its logic: 3.17 pJ on the cut deck (tree
+  of commit 166be28), and 3.16 pJ from the whole deck in the sign-off run of commit b4daad2.
+
+Scratch runs of the cut deck with six active replica cells, or with smaller gates in the close
+loop, saved 0.01 to 0.04 pJ each and were not kept. Three active cells in place of four, which
+split_hot_cold needs (Split at fs and 85 C under split_hot_cold), added 0.05 pJ. In the sign-off
+run of commit d568144 the read takes 3.21 pJ at code 011 and 3.23 pJ at code 000, against the
+plan's targets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy a read
+     - Target
+   * - Control buffers
+     - 0.80 pJ
+     - 0.55 pJ
+   * - Decoder, underdrive and replica timing
+     - 1.23 pJ: predecode 0.19, gated predecode and row enable 0.33, row gates 0.10, replica
+       timing 0.29, underdrive 0.32 pJ
+     - 1.0 pJ
+   * - Array and replica column
+     - 0.65 pJ
+     - 0.5 pJ
+   * - Bit slices
+     - 0.53 pJ
+     - 0.5 pJ
+   * - Total
+     - 3.21 pJ
+     - 2.55 pJ (limit 3 pJ)
+
+Every block is over its target. The bitlines still swing about 0.7 V at tt: trip crosses half the
+supply about 0.16 ns after rwl rises, and the close loop from trip through the pb lines, the row
+gates and the drivers' pull-downs takes another 0.17 ns, while the cell pulls its bitline at about
+3 V/ns (slice_read at tt, signoff sim on commit b4daad2 with three active cells). The control
+buffers and the row-enable chain, which holds the six delay cells that the read window needs, stay
+well above their shares. The row stays open with 3.21 pJ.
+
 Bitlines still swinging with the replica column
 -----------------------------------------------
 
@@ -99,7 +145,8 @@ lift the 20 um driver's input, so the row closed 0.24 ns after done.
 - The pb lines now answer to trip, a detector output with no other load, and the row gates are a
   cell of their own whose pb input has a 4 um pull-up. The driver's pull-down is 3 um.
 - Every other gate is sized for energy (nand2 1/1, inverter 2/1, buffer 0.5/0.42 into 2/1).
-- rwl carries only its four replica cells and the done gate, from a small inverter on vwl.
+- rwl carries only its four replica cells (three since Split at fs and 85 C under split_hot_cold)
+  and the done gate, from a small inverter on vwl.
 - The sense amplifiers fire on done, which rises once rbl has tripped and rwl is down again, so
   the latch reads a closed row.
 
@@ -128,6 +175,24 @@ four delay cells on wl_en, write_skew measured a read window of 0.047 ns at ff_h
 sequencer's read lines trail wl_en at the fast Liberty corner. rd now reaches rd_hold through an
 inverter and the strong input of a row gate cell, and wl_en passes six delay cells, which opened
 the window to 0.12 ns at ff, 1.95 V and -20 C in a scratch run of slice_read.
+
+Split at fs and 85 C under split_hot_cold
+-----------------------------------------
+
+The sign-off run of commit b4daad2 read a split of 238.7 mV at the latch inputs at fs, 85 C and
+1.4 V, against the 240 mV of split_hot_cold, with four active replica cells. The cell is slowest
+there: its bitline fell 288 mV before the row closed, against 417 mV at tt at the same supply and
+temperature. With four cells rbl falls fast, so trip crosses half the supply only once rbl is down
+to 0.05 to 0.28 V, and most of the time from rwl to the close is gate delay, which does not slow
+with the cells' nfets. The energy sizing of the gates and the underdrive had taken the rest of the
+margin.
+
+Three active cells make rbl take a third longer to fall, so the cells' own current sets more of the
+loop. In slice_read on commit b4daad2 with that change, the split at fs, 85 C and 1.4 V rose to
+273.3 mV, at tt and 1.8 V from 444 to 480 mV, and the read energy by 0.05 pJ (read_energy at tt).
+The sense amplifier's offset bench now centres its inputs at the common modes of that read. A
+detector that trips higher on rbl, with fewer cells, would track the cell more closely still; it
+has not been tried.
 
 Reset at the first clock edge turned precharge on under a raised wordline
 -------------------------------------------------------------------------
@@ -192,9 +257,22 @@ fits. The replica row draws a second wordline's charge from the rail. We recorde
 - Reservoir 8/5 and legs 1.5/2 a unit: 0.787 to 0.820 VDD at tt, ss_cold and ff_hot, for about
   0.06 pJ more a read.
 
-The design keeps the 5/5 MOS reservoir with the 20 um driver on a vwl well, at 0.783 (ff_hot) to
-0.825 VDD (the cold corners) in the sign-off run of commit 424ac40. The row stays in signoff/pending with that figure. We have not
-separated the share of the wordline's gate load from that of the drivers' junctions.
+The design kept the 5/5 MOS reservoir with the 20 um driver on a vwl well, at 0.783 (ff_hot) to
+0.825 VDD (the cold corners) in the sign-off run of commit 424ac40. The underdrive has since been
+sized for energy (Read energy over the limit, attempt 6), at 0.783 (ff_hot) to 0.828 VDD
+(sf_cold) in the sign-off run of commit b4daad2. Three more attempts were run on that design, at
+the five corners on 2026-12-25, and each is recorded with its patch and the run's values in
+signoff/attempts/underdrive_level_011:
+
+- Every charge-sharing capacitor doubled (reservoir 4/2, leg units 2/1.1): 0.765 to 0.811 VDD,
+  the same spread of 0.046 VDD, so the selected wordline's share of the charge does not set it.
+- The leg units as 2.1 x 2.1 um MIM capacitors: 0.770 to 0.805 VDD, a spread of 0.035 VDD.
+- The legs and the reservoir as MIM capacitors: 0.772 to 0.807 VDD, a spread of 0.034 VDD.
+
+The MOS legs account for about 0.01 VDD of the spread. The rest stays with linear capacitors, so
+it comes from what the underdrive does not size: the selected wordline's pass gates and the
+drivers' junctions on vwl. The row is out of reach (out_of_reach in signoff/sram.toml) and stays in
+signoff/pending with its figure from the sign-off run, 0.787 (ff_hot) to 0.831 VDD (sf_cold, commit d568144).
 
 Sense amplifier offset at the slice's common mode
 -------------------------------------------------
@@ -402,3 +480,7 @@ goal from 4.12 to 4.06), reset_overlap from 0.0066 to 0.0093 VDD, weak_pass_spli
 split moved from 511 to 509.6 mV (so the split goal from 4.12 to 4.10) and write_margin_fast_cold
 from 784 to 772 mV, worst of 30 samples, after the write margin sweep moved to 50 ps steps. No other row's worst figure moved by
 more than 0.5%.
+
+With the replica-timed read and clk4 at 200 MHz, the whole `.ci/run` took 38.6 minutes on a clean
+clone of commit d568144 (spec check 2168 s, the three faults of the macro 133 s), with the same
+loads.

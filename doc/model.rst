@@ -194,6 +194,11 @@ Each corner ran with its own output folder, `signoff sim signoff/sram.toml model
      - none
      - 237 s
 
+The design has changed since those runs (the underdrive sized for energy, three active replica
+cells in place of four). In the sign-off run of commit d568144, model_agreement reads 0.35, 0.25,
+0.41, 0.34 and 0.71% at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the table above was not
+rerun.
+
 The terms of the access at code 011 from the same runs, in ns unless marked (the latch at the
 chain's split, with the chain run's own latch time in parentheses):
 

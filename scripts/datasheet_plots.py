@@ -17,8 +17,8 @@ LIMITS = ROOT / "signoff" / "sram.limits.toml"
 CODES = [f"{code:03b}" for code in range(8)]
 BLOCKS = [
     ("energy_control_pj", "Control buffers"),
-    ("energy_rows_pj", "Decoder and underdrive"),
-    ("energy_array_pj", "Array"),
+    ("energy_rows_pj", "Decoder, underdrive, replica"),
+    ("energy_array_pj", "Array and replica column"),
     ("energy_bits_pj", "Bit slices"),
 ]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -390,5 +390,7 @@ a little: ss_low_rc reads somewhat faster than ss_cold with its high capacitance
 Results). Nothing broke at the crossings, and nothing was mended.
 
 The wl_underdrive cell was resized for read energy after these runs (commit 166be28), which moves
-the code-011 level by up to 0.04 VDD at the corners. The crossings were not run again on it. The
-rows at the locked corners in README (Results) cover the final cell.
+the code-011 level by up to 0.04 VDD at the corners, and the replica column went from four active
+cells to three (commit d568144), which lengthens the read wordline by 0.01 to 0.06 ns. The
+crossings were not run again on either. The rows at the locked corners in README (Results) cover
+the final design.

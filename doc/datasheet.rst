@@ -528,14 +528,15 @@ a user of the macro.
 .. figure:: datasheet_margins.png
 
    Worst read SNM at code 011 and worst write margin against supply, five mismatch samples a point.
-   make datasheet-sweeps on commit 82d5f31 at tt, sf_cold and fs_hot, not a sign-off run. The
-   title's "dirty" is an uncommitted edit to the plot script, which no simulation reads.
+   make datasheet-sweeps on commit 7655b2b (the circuits of commit d568144) at tt, sf_cold and
+   fs_hot, not a sign-off run.
 
 Both margins rise with the supply at every corner swept, so the 1.4 V rows bound them. The gain of
 code 011 over code 000 does not. At sf_cold and -20 C its mean over the same five samples is
-30.2 mV at 1.4 V and 21.5, 23.1 and 25.8 mV at 1.6, 1.8 and 1.95 V, while tt and fs_hot keep 67 to
-88 mV. snm_gain judges the gain at 1.4 V alone (36.3 mV over 30 samples), so no row bounds it at
-the higher supplies. The sweep did not run ss_cold or ff_hot.
+49.0 mV at 1.4 V and 35.5, 35.7 and 38.5 mV at 1.6, 1.8 and 1.95 V, while tt and fs_hot keep 83 to
+110 mV. snm_gain judges the gain at 1.4 V alone (50.2 mV over 30 samples in the sign-off run of
+commit d568144), so no row bounds it at the higher supplies. The sweep did not run ss_cold or
+ff_hot.
 
 Underdrive codes
 ----------------
@@ -552,8 +553,9 @@ because code 000 keeps the rail on the supply. The level is read as the driver t
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
 with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
-from read_snm. Its rail feeds no replica row, so its wordline sits a little above the underdrive
-bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C, Runs at the crossings). The gain is over
+from read_snm. Its rail feeds no replica wordline, so its wordline sits a little above the
+underdrive bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C on an earlier design, Runs at
+the crossings). The gain is over
 code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
 1.8 V, 27 C, sign-off run of commit d568144), and the other codes were not run.
 
@@ -572,7 +574,7 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
    * - 000
      - 0.937
      - 0.915 to 0.975
-     - 377 / 340
+     - 374 / 338
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -580,70 +582,70 @@ code 000 in the same samples. Read energy was run at codes 011 and 000 alone (re
    * - 001
      - 0.837
      - 0.817 to 0.858
-     - 431 / 395
-     - 54 / 55
-     - 17 / 43
-     - 62 / 63
+     - 448 / 414
+     - 74 / 76
+     - 38 / 61
+     - 86 / 87
      - not run
    * - 010
      - 0.822
      - 0.802 to 0.844
-     - 440 / 405
-     - 63 / 65
-     - 23 / 51
-     - 72 / 73
+     - 455 / 422
+     - 81 / 84
+     - 43 / 67
+     - 93 / 94
      - not run
    * - 011
      - 0.807
      - 0.787 to 0.831
-     - 450 / 415
-     - 72 / 75
-     - 30 / 60
-     - 83 / 84
+     - 462 / 429
+     - 88 / 91
+     - 49 / 74
+     - 100 / 102
      - 3.21 pJ
    * - 100
      - 0.795
      - 0.776 to 0.821
-     - 457 / 423
-     - 80 / 83
-     - 36 / 67
-     - 91 / 93
+     - 467 / 435
+     - 94 / 97
+     - 53 / 79
+     - 104 / 108
      - not run
    * - 101
      - 0.781
      - 0.762 to 0.809
-     - 466 / 432
-     - 89 / 92
-     - 43 / 75
-     - 99 / 102
+     - 474 / 442
+     - 100 / 104
+     - 59 / 85
+     - 109 / 115
      - not run
    * - 110
      - 0.769
      - 0.749 to 0.797
-     - 473 / 440
-     - 96 / 100
-     - 49 / 82
+     - 480 / 448
      - 106 / 110
+     - 63 / 90
+     - 113 / 122
      - not run
    * - 111
      - 0.757
      - 0.736 to 0.786
-     - 481 / 448
-     - 104 / 108
-     - 55 / 89
-     - 112 / 119
+     - 486 / 454
+     - 112 / 116
+     - 68 / 96
+     - 116 / 128
      - not run
 
-SNM and gain are given at -20 / 85 C. Code 011 costs 0.19 pJ a read over code 000 (4.9%) and gains
-72 to 84 mV of mean read SNM at tt and fs_hot, but only 30 mV at sf_cold and -20 C. We have not
-traced why the gain is small at that corner. The lower
-wordline also slows the read, and code_split and code_access are worst at code 111 (281 mV and
-4.69 ns at ss_cold, 1.4 V).
+SNM and gain are given at -20 / 85 C. Code 011 reads at 3.21 pJ against 3.23 pJ at code 000, so
+the underdrive costs no read energy at tt, and it gains 88 to 102 mV of mean read SNM at tt and
+fs_hot, but 49 mV at sf_cold and -20 C. We have not traced why the gain is smallest at that
+corner. The lower wordline also slows the read: code_split is worst at code 111 (269 mV at
+fs_hot, 1.4 V) and code_access at code 111 (5.57 ns at ss_cold, 1.4 V).
 
 .. figure:: datasheet_snm_code.png
 
    Mean read SNM against code at 1.4 V, five mismatch samples a point. make datasheet-sweeps on
-   commit 82d5f31 at tt, sf_cold and fs_hot, not a sign-off run.
+   commit 7655b2b (the circuits of commit d568144) at tt, sf_cold and fs_hot, not a sign-off run.
 
 Read energy
 -----------
@@ -718,7 +720,9 @@ and no self-biased block. We checked each block that has feedback:
 
 - The bitcell is a pair of cross-coupled inverters, and the sense amplifier is a cross-coupled
   latch whose tail is switched by sae.
-- The row decoder holds the read pulse and rd_hold in two NAND latches, and sram_seq is flip-flops.
+- The row decoder holds rd_hold in a latch of a NAND and a row gate cell, and sram_seq is
+  flip-flops. The replica path closes on itself once a read: trip lowers rwl, and rbl stays down
+  until precharge returns, so trip and done stay high and the path cannot ring.
 
 Each of these loops has a loop gain above one at its metastable point and is meant to regenerate
 to a rail. The questions for them are which way they resolve and how far a disturbance must go to
@@ -726,7 +730,7 @@ flip them, which read_snm, write_margin, half_select, sa_offset and the flow's t
 regenerative loop has no operating point whose phase margin could be lost.
 
 Every bias point is set by a supply or a clocked node. Precharge holds the bitlines and data lines
-at VDD while pre_n is low, the sense amplifier draws current only while sae is high, and the
+at VDD while pre_n is low, the sense amplifier draws current only while its tails fire (sae and done high), and the
 header ties the wordline rail to VDD whenever rd is low. During a read the rail floats, and its
 level is set by the charge shared with the code's capacitors, which the header restores before
 the next read. There is no current mirror, reference or bias loop that could rest at zero

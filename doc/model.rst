@@ -431,16 +431,23 @@ them up for as long as a period after rst_n falls.
 Read window
 ~~~~~~~~~~~
 
-The read window is 0.117 ns at ff_hot and 0.449 ns at ss_cold, and a, col_sel, pre_n, rd and sae
-must each reach their pins within it of wl_en. The flow reads one SDC for both Liberty corners
+The read window is 0.126 ns at ff_hot (0.129 ns at -20 C) and 0.469 ns at ss_cold (write_skew,
+sign-off run of commit d568144; 0.117 and 0.449 ns on the tree of the run above), and a, col_sel,
+pre_n, rd and sae must each reach their pins within it of wl_en. The flow reads one SDC for both Liberty corners
 into a single mode, and set_data_check has no corner option. A mode for each corner, each with its
 own SDC, would need the flow to define its scenes by mode, which its scripts do not. The SDC
 therefore sets the data checks at the slow corner's window, where they also steer repair and
 count in setup slack. flow/figures.tcl takes each corner's spread from the same checks, the
 window less their slack (clock uncertainty and common-path credit included), holds it to that
 corner's own window, and fails the run when either corner spreads wider. Both windows are set once,
-in flow/config.mk. In the run above the read lines spread 0.308 ns at the slow corner and
-0.102 ns at the fast corner.
+in flow/config.mk, now at 0.126 and 0.469 ns. In the run above the read lines spread 0.308 ns at
+the slow corner and 0.102 ns at the fast corner, and the sign-off run of commit d568144 gives the
+same spreads and the same slacks against the windows now set. Holding each corner to its own
+window costs no access. Growing the wl_en delay until the fast corner's window covered the slow
+corner's spread of 0.308 ns would need about 0.18 ns more window at ff, 1.95 V and -20 C. Two
+delay cells take 0.058 ns there and 0.196 ns at ss_cold, -20 C and 1.4 V (en_d4 to en_d6, scratch
+slice_read runs on commit 13396bf), so it would take about seven more cells and add about 0.7 ns
+to every access at ss_cold, which would put code_access at code 111 (5.57 ns) over its 6 ns.
 
 The flow's power report gives 35.4 pJ an access at the fast corner at 200 MHz, with the activity
 set in flow/figures.tcl and no simulated activity behind it, so that figure is an estimate.

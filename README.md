@@ -112,7 +112,15 @@ ff_hot and 1.95 V it is 0.126 ns at 85 C and 0.129 ns at -20 C, and 0.469 ns at 
 those five lines within the window of wl_en at each Liberty corner, 0.126 ns at the fast one and
 0.469 ns at the slow one. At the window's edge a late rd costs the most: the split falls to 0.96
 of the on-time read at ff_hot and -20 C, and to 0.92 at ss_cold and 0.88 at sf_cold, -20 C, where
-no row judges it and the routed lines arrive within 0.31 ns of wl_en. The decoder delays wl_en by six delay cells and a buffer for that window.
+no row judges it and the routed lines arrive within 0.31 ns of wl_en. The flow judges each Liberty
+corner against the window that write_skew measures at its own corner, rather than growing the
+wl_en delay until the fast corner's window covers the slow corner's spread of 0.31 ns, which
+would take about seven more delay cells and 0.7 ns of access at ss_cold (doc/model.rst, Read
+window). The decoder delays wl_en by six delay cells and a buffer, two more than before the
+energy sizing, because the fast corner's own window had fallen to 0.05 ns against a spread of
+0.10 ns there. Those two cells cost 0.20 ns of access at ss_cold, -20 C and 1.4 V (en_d4 to en_d6
+in a scratch slice_read on commit 13396bf), where read access is 5.23 ns.
+
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
 sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,

@@ -132,6 +132,16 @@ gates and the drivers' pull-downs takes another 0.17 ns, while the cell pulls it
 buffers and the row-enable chain, which holds the six delay cells that the read window needs, stay
 well above their shares. The row stays open with 3.21 pJ.
 
+Where the remaining 0.21 pJ might come from, estimated from gate and wire capacitance at 1.8 V and
+not simulated: the column selects switch about 90 fF a read, because every read changes col_sel
+in read_energy and each select line also drives the write legs' gates (about 0.29 pJ); gating the
+write legs by wr_en would keep about 30 fF of that still in reads (about 0.1 pJ). The two pre_n
+lines carry about 110 fF (about 0.36 pJ), of which precharge pfets of 0.6 um in place of 1.0 um
+would save about 20 fF (about 0.07 pJ), if a bitline written to 0 V still recovers within a
+period at ss_cold. The close loop sets most of the bitline swing at tt, and shortening it costs
+split at fs and 85 C unless the replica column tracks the cell more closely (Split at fs and 85 C
+under split_hot_cold).
+
 Bitlines still swinging with the replica column
 -----------------------------------------------
 

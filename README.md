@@ -57,7 +57,7 @@ Sources
 | benches/ | ngspice decks, one a bench, and the cosimulated request generator and checker (sram_bench.sv) |
 | measure/ | Measurement code that the benches call (the butterfly's largest square) |
 | scripts/ | The array generator, the patched-copy runner, the layout pictures (layout_png.py), the slice's wire capacitance per net (slice_caps.py) and the datasheet plots (datasheet_plots.py) |
-| signoff/ | The sign-off configurations (sram.toml for the macro, slice.toml for the drawn slice alone), the locked limits, and the open items |
+| signoff/ | The sign-off configurations (sram.toml for the macro, slice.toml for the drawn slice alone), the locked limits, the open items, and in attempts/ the records of the three attempts behind each row that is out of reach, each with its patch |
 | tests/ | Unit tests of the measurement and checker code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 Several leaf schematics, the row decoder netlist and the longer decks were first typed out by

@@ -6,7 +6,8 @@
 * bitline a few hundred mV down. The fewer the cells, the larger the share of the close loop that
 * the cells' own current sets, which is what tracks a slow nfet: with four cells the split at fs,
 * 85 C and 1.4 V was 239 mV against the 240 mV of split_hot_cold, with three it is 273 mV, for a
-* bitline swing at tt of 0.74 V against 0.68 V (slice_read on commit b4daad2 and on the same tree with three cells).
+* bitline swing at tt of 0.74 V against 0.68 V (slice_read on commit b4daad2, and on the same
+* tree with three cells).
 xcell0 rbl rblb rwl vdd vss replica_cell
 xcell1 rbl rblb rwl vdd vss replica_cell
 xcell2 rbl rblb rwl vdd vss replica_cell

@@ -552,11 +552,11 @@ because code 000 keeps the rail on the supply. The level is read as the driver t
    The band is the underdrive_level_011 limit. Sign-off run of commit d568144.
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
-with the range over the five corners. The read SNM is the mean of five mismatch samples at 1.4 V
-from read_snm. Its rail feeds no replica wordline, so its wordline sits a little above the
-underdrive bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C on an earlier design, Runs at
-the crossings). The gain is over
-code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
+with the range over the five corners (sign-off run of commit d568144). The read SNM is the mean
+of five mismatch samples at 1.4 V from read_snm (make datasheet-sweeps on commit 7655b2b, the
+circuits of commit d568144). Its rail feeds no replica wordline, so its wordline sits a little
+above the underdrive bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C on an earlier
+design, Runs at the crossings). The gain is over code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
 1.8 V, 27 C, sign-off run of commit d568144), and the other codes were not run.
 
 .. list-table::

@@ -52,9 +52,9 @@ rcode2 code2_s code2 1k
 * and the precharge as loads: column 1 whole, and columns 2 to 15 with their precharge and the cells
 * of rows 0 and 1, the only rows that these decks raise. The deck places column 0 with bit 0's mux
 * pair, write driver and sense amplifier on bl0/blb0, bl1/blb1 and the data lines dl0/dlb0.
-xcontrol pre_n wl_en rd sae done wr_en col_sel0 col_sel1 pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
-+ sel0 sel0_n sel1 sel1_n vdd vss control
-xrows a1 a2 a3 a4 wl_en_b rd_b code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xcontrol pre_n sae done wr_en col_sel0 col_sel1 pre_n_left pre_n_right sae_left sae_right wr_en_b
++ wsel0 sel0_n wsel1 sel1_n vdd vss control
+xrows a1 a2 a3 a4 wl_en rd code0 code1 code2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl rbl done vdd vdd vdd vdd vdd vss row_decoder
 xreplica rbl rblb rwl pre_n_left vdd vss replica_column
 xloads bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10

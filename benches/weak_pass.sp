@@ -13,7 +13,7 @@ aseq [vss_d vss_d vss_d vss_d vss_d vss_d vss_d q0_d]
 
 * SCHEMATIC COLUMN 0
 xslice bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n_left vdd vss column
-xbit bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n pre_n_left wr_en_b sae_left d0 q0 vdd vss bit_slice
+xbit bl0 blb0 bl1 blb1 wsel0 sel0_n wsel1 sel1_n pre_n_left wr_en_b sae_left d0 q0 vdd vss bit_slice
 .include state_slice.spice
 
 * WEAK PASS GATE

@@ -13,7 +13,7 @@ The read is timed by the replica column. sae rises with wl_en at E0 and only ope
 gates. The replica column trips the detector, whose output trip pulls the pb lines low and closes
 the rows. done, the decoder's output to control, is nor2(rbl, rwl), so it rises only once the
 replica has tripped and rwl is back down, after the row has closed. Control fires the latch tails
-through a nand2 of done and the buffered sae, and one inverter for each half. For a read taken at
+through a nand2 of done and sae, and one inverter for each half. For a read taken at
 E0 (times in ns, splits in mV):
 
 - the control lines reach the macro pins at E0 + t_line, and sae reaches the sense gates t_open
@@ -58,7 +58,8 @@ into each selected column.
    * - split0..7
      - chain run: dlb less dl at the tails (sae_left at VDD/2)
    * - t_open
-     - chain run: sae at the pin to sae_b at the sense gates, mean of the eight codes
+     - chain run: wl_en at its source to sae at the sense gate, which takes sae from the pin
+       without a buffer, mean of the eight codes
    * - t_sae
      - chain run: done to sae_left, mean of the eight codes
    * - t_latch, tau_latch
@@ -85,7 +86,7 @@ within 15%, followed by the smallest split over the codes and that split over si
 - The chain run is the slice's own harness (benches/slice_harness.spice with slice_column0 and the
   slice start state), with the sequencer's bridges replaced by sources. pre_n, wl_en, rd and sae
   rise together, wl_en falls 5 ns later, col_sel0 is high and the address and data are low, so each
-  code reads 0 from word 0. The run stops the fit if done rises before sae_b, if the tails rise
+  code reads 0 from word 0. The run stops the fit if done rises before sae, if the tails rise
   before the wordline has fallen, if q has fallen before the tails rise, or if there is no split at
   the tails.
 - The latch run drives the sense gate of control from done with sae high, into the slice's

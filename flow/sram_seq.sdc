@@ -7,7 +7,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# The macro's control buffer inputs load every control line with about 20 fF.
+# Each macro input is a gate or two of a few fF; 20 fF on every line covers it with its wire.
 set inputs [get_ports {rst_n cs we addr[*] din[*] q[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk4]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

@@ -105,7 +105,7 @@ vrd rd_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vsae sae_s 0 pwl(0 0 1n 0 1.2n {VDD})
 vcol_sel0 col_sel0_s 0 {VDD}
 {"".join(f"v{name} {name}_s 0 0{chr(10)}" for name in low)}
-.save v(wl_en_s) v(xcontrol.sae_b) v(wl0) v(rwl) v(done) v(sae_left) v(bl0) v(blb0) v(dl0) v(dlb0) v(q0)
+.save v(wl_en_s) v(sae) v(wl0) v(rwl) v(done) v(sae_left) v(bl0) v(blb0) v(dl0) v(dlb0) v(q0)
 .control
 {"".join(f'''alterparam code={code}
 reset
@@ -113,7 +113,7 @@ tran 5p 8n
 meas tran peak{code} max v(wl0) from=1n to=8n
 meas tran replica{code} max v(rwl) from=1n to=8n
 meas tran edge{code} when v(wl_en_s)={VDD / 2} rise=1
-meas tran gates{code} when v(xcontrol.sae_b)={VDD / 2} rise=1
+meas tran gates{code} when v(sae)={VDD / 2} rise=1
 meas tran up{code} when v(wl0)={VDD / 2} rise=1
 meas tran rwl{code} when v(rwl)={VDD / 2} rise=1
 meas tran done{code} when v(done)={VDD / 2} rise=1
@@ -174,8 +174,8 @@ def latch_runs():
 vdd vdd 0 {VDD}
 vss vss 0 0
 vdone done 0 pwl(0 0 2n 0 2.1n {VDD})
-xcontrol vdd vss vdd vdd done vss vdd vss pre_n_left pre_n_right wl_en_b rd_b sae_left sae_right wr_en_b
-+ sel0 sel0_n sel1 sel1_n vdd vss control
+xcontrol vdd vdd done vss vdd vss pre_n_left pre_n_right sae_left sae_right wr_en_b
++ wsel0 sel0_n wsel1 sel1_n vdd vss control
 xslice bl blb {" ".join(["vss"] * 16)} vdd vdd vss dl dlb vss vss sae_left q vdd vss column_slice
 {"".join(f"xload{k} vdd vdd sae_left q{k} vdd vss sense_amp{chr(10)}" for k in range(1, 4))}
 {"".join(f"xload{k} vdd vdd sae_right q{k} vdd vss sense_amp{chr(10)}" for k in range(4, 8))}

@@ -1,8 +1,8 @@
-.subckt bit_slice bl0 blb0 bl1 blb1 sel0 sel0_n sel1 sel1_n pre_n wr_en sae d q vdd vss
+.subckt bit_slice bl0 blb0 bl1 blb1 wsel0 sel0_n wsel1 sel1_n pre_n wr_en sae d q vdd vss
 
 * MUX LEGS
-xleg0 bl0 blb0 dl dlb sel0 sel0_n vdd vss col_mux
-xleg1 bl1 blb1 dl dlb sel1 sel1_n vdd vss col_mux
+xleg0 bl0 blb0 dl dlb wsel0 sel0_n vdd vss col_mux
+xleg1 bl1 blb1 dl dlb wsel1 sel1_n vdd vss col_mux
 
 * DATA LINES
 xprecharge dl dlb pre_n vdd precharge

@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 IVERILOG ?= iverilog
 PYTHON ?= python3
 BUILD := build
-CELLS := bitcell replica_cell precharge col_mux write_driver sense_amp nand2 inverter wl_driver wl_underdrive buffer delay_cell nor2 detector row_gate
+CELLS := bitcell replica_cell precharge col_mux write_driver sense_amp nand2 inverter wl_driver wl_underdrive buffer delay_cell nor2 detector row_gate done_gate dl_precharge
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/slice.vvp $(BUILD)/cosim/skew.vvp
 GENERATED := spice/array.spice spice/array_loads.spice benches/state_macro.spice benches/state_array.spice benches/state_slice.spice benches/state_slice_checkerboard.spice

@@ -400,8 +400,12 @@ proc draw_column_cells {} {
 }
 
 # PRECHARGE
-proc draw_precharge {} {
-    load precharge
+# The pair's width is the cell's one parameter: 1.0 um on the bitlines, which the read SNM bench
+# holds at VDD through it, and 0.64 um on the data lines, the narrowest with two contacts a side.
+# top is the pair's upper diffusion edge, rows the contact rows, and li0 the lower end of the
+# bitline-side li, which keeps 0.08 um beyond the lower contact.
+proc draw_precharge {{cell precharge} {top 2.37} {rows {1.45 1.79 2.13}} {li0 1.37}} {
+    load $cell
     box 0 0 0 0
 
     # tracks
@@ -413,10 +417,10 @@ proc draw_precharge {} {
     rect nwell 0.20 0.64 5.60 3.49
 
     # precharge pair
-    rect pdiff 0.70 1.37 5.10 2.37       ;# W 1.0, restores a bitline within the precharge phase
+    rect pdiff 0.70 1.37 5.10 $top       ;# W from 1.37 to top
     flank poly 1.20 1.24 1.35 2.65       ;# L 0.15, minimum
     rect poly 1.20 2.50 4.60 2.65
-    foreach y {1.45 1.79 2.13} {
+    foreach y $rows {
         set y1 [format %.2f [expr {$y + 0.17}]]
         flank pdc 0.915 $y 1.085 $y1
         rect pdc 2.815 $y 2.985 $y1
@@ -434,7 +438,7 @@ proc draw_precharge {} {
     rect nsc 2.815 0.875 2.985 1.045
 
     # local interconnect
-    flank li 0.915 1.37 1.085 3.185
+    flank li 0.915 $li0 1.085 3.185
     flank li 0.915 3.015 2.68 3.185
     rect li 2.815 0.28 2.985 2.38
     rect li 2.735 3.53 3.065 3.73
@@ -459,8 +463,10 @@ proc draw_precharge {} {
     pin blb metal2 4.66 1.7 4.94 2.1
     pin pre_n metal1 0.0 3.48 0.4 3.80
     pin vdd metal1 0.0 0.20 0.4 0.52
-    save precharge
+    save $cell
 }
+
+proc draw_dl_precharge {} { draw_precharge dl_precharge 2.01 {1.43 1.77} 1.35 }
 
 # COLUMN MUX LEG
 
@@ -660,12 +666,12 @@ proc strip {name layer x0 x1 base y0 y1} {
 proc draw_column_slice {} {
     snap internal
     set y 0
-    foreach {instance cell} {sense sense_amp write write_driver dl_precharge precharge leg col_mux precharge precharge cells column_cells} {
+    foreach {instance cell} {sense sense_amp write write_driver dl_precharge dl_precharge leg col_mux precharge precharge cells column_cells} {
         set base($instance) $y
         set y [expr {$y + [height $cell]}]
     }
     load column_slice
-    foreach {instance cell} {sense sense_amp write write_driver dl_precharge precharge leg col_mux precharge precharge cells column_cells} {
+    foreach {instance cell} {sense sense_amp write write_driver dl_precharge dl_precharge leg col_mux precharge precharge cells column_cells} {
         box 0um $base($instance)um 0um $base($instance)um
         getcell $cell
         identify $instance
@@ -701,7 +707,7 @@ proc draw_column_slice {} {
 }
 
 # RUN
-foreach cell {bitcell bitcell_tap column_cells precharge col_mux write_driver sense_amp column_slice} {
+foreach cell {bitcell bitcell_tap column_cells precharge dl_precharge col_mux write_driver sense_amp column_slice} {
     draw_$cell
 }
 gds write column_slice

@@ -5,7 +5,7 @@ xleg0 bl0 blb0 dl dlb wsel0 sel0_n vdd vss col_mux
 xleg1 bl1 blb1 dl dlb wsel1 sel1_n vdd vss col_mux
 
 * DATA LINES
-xprecharge dl dlb pre_n vdd precharge
+xprecharge dl dlb pre_n vdd dl_precharge
 xwrite dl dlb d wr_en vdd vss write_driver
 xsense dl dlb sae q vdd vss sense_amp
 

@@ -25,7 +25,7 @@ xprecharge bl blb pre_n vdd precharge
 xleg bl blb dl dlb sel sel_n vdd vss col_mux
 
 * DATA LINES
-xdl_precharge dl dlb pre_n vdd precharge
+xdl_precharge dl dlb pre_n vdd dl_precharge
 xwrite dl dlb d wr_en vdd vss write_driver
 xsense dl dlb sae q vdd vss sense_amp
 .ends column_slice

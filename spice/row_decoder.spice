@@ -109,7 +109,7 @@ crwl rwl vss 2f $ across the replica column, 10 um
 * lines have caught up with the bitlines. Both fall when precharge restores rbl at E3.
 xdet rbl trip vdd_replica vss detector
 ctrip trip vss 6f $ along the predecoder, 30 um
-xdone rbl rwl done vdd_replica vss nor2
+xdone rbl rwl done vdd_replica vss done_gate
 cdone done vss 10f $ across to control, 50 um
 
 * RD HOLD

@@ -385,12 +385,81 @@ fire, and wl_on is the time the wordline is above half of VDD in the read of 0.
      - 0.32 ns
      - all met
 
-C3 (ss, 85 C, 1.4 V) is in the rows. With the extracted slice the capacitance corners now matter
-a little: ss_low_rc reads somewhat faster than ss_cold with its high capacitance (README,
-Results). Nothing broke at the crossings, and nothing was mended.
+C3 (ss, 85 C, 1.4 V) is in the rows. An earlier note here took ss_low_rc as somewhat faster than
+ss_cold. Run on one tree (below), the two agree to every digit, so the cap corners do not move the
+extracted slice. Nothing broke at the crossings, and nothing was mended.
 
 The wl_underdrive cell was resized for read energy after these runs (commit 166be28), which moves
 the code-011 level by up to 0.04 VDD at the corners, and the replica column went from four active
-cells to three (commit d568144), which lengthens the read wordline by 0.01 to 0.06 ns. The
-crossings were not run again on either. The rows at the locked corners in README (Results) cover
-the final design.
+cells to three (commit d568144), which lengthens the read wordline by 0.01 to 0.06 ns. Then the
+read energy changes of commits 3daf0d0 and 08dc598 (the write legs' selects, the unbuffered wl_en,
+rd and sae, the done gate and the data-line precharge) moved the split again. slice_read ran once
+more at each crossing on the tree of commit 08dc598, the same way (``signoff sim``, 25 December
+2026, C5 from the scratch configuration):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 12 12 14 12 16
+
+   * - Crossing
+     - Condition
+     - Access
+     - Split
+     - Common mode
+     - wl_on
+     - Rows
+   * - C1
+     - ss_cold, 1.95 V, -20 C
+     - 3.16 ns
+     - 516 mV
+     - 184 mV
+     - 0.22 ns
+     - all met
+   * - C2
+     - ff_hot, 1.4 V, 85 C
+     - 3.55 ns
+     - 342 mV
+     - 116 mV
+     - 0.30 ns
+     - all met
+   * - C4
+     - ff_hot, 1.95 V, -20 C
+     - 2.72 ns
+     - 582 mV
+     - 219 mV
+     - 0.16 ns
+     - all met
+   * - C5
+     - ss_low_rc, 1.4 V, -20 C
+     - 5.15 ns
+     - 320 mV
+     - 108 mV
+     - 0.55 ns
+     - all met
+   * - C5
+     - ss_low_rc, 1.4 V, 85 C
+     - 4.61 ns
+     - 306 mV
+     - 98 mV
+     - 0.49 ns
+     - all met
+   * - C5
+     - ff_high_rc, 1.95 V, 85 C
+     - 2.75 ns
+     - 529 mV
+     - 194 mV
+     - 0.17 ns
+     - all met
+   * - C5
+     - ff_high_rc, 1.4 V, -20 C
+     - 3.75 ns
+     - 369 mV
+     - 130 mV
+     - 0.31 ns
+     - all met
+
+Every row of slice_read is met at every crossing. The C5 runs print the same figures, to every
+digit, as ss_cold and ff_hot at the same supply and temperature: the extraction is
+capacitance-only and its capacitors are fixed numbers, so the kit's res and cap sets reach neither
+the extracted slice nor any device of the design. The rows at the locked corners in README
+(Results) cover the final design.

@@ -28,9 +28,9 @@ named beside them.
      - one access every four clk4 edges (50 MHz at a 200 MHz clk4); at 400 MHz the sequencer's
        flops leave no room for the gate on every request path at the slow Liberty corner
    * - Read access, E0 to q
-     - 5.23 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
+     - 5.15 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
    * - Read energy
-     - 3.21 pJ at code 011, 3.23 pJ at code 000 (tt, 1.8 V, 27 C), against a limit of 3 pJ
+     - 2.96 pJ at code 011, 3.00 pJ at code 000 (tt, 1.8 V, 27 C), against a limit of 3 pJ
    * - Array standby leakage
      - 86.6 nA (ff_hot, 1.95 V, 85 C); the row decoder adds 14.6 uA
    * - Default underdrive code
@@ -162,9 +162,9 @@ to scale.
    wl_en           ____________|‾‾‾‾‾‾‾‾‾|_____________________________
    wl (inside)     ________________|‾‾‾‾‾‾‾‾‾|_________________________
 
-A read wordline is closed by the replica column once its bitline has tripped the detector, 0.23 ns
-after it opens at tt and 0.57 ns at ss_cold, -20 C and 1.4 V (slice_read, sign-off run of commit
-d568144), so it does not follow wl_en down, and the sense amplifiers fire once
+A read wordline is closed by the replica column once its bitline has tripped the detector, 0.22 ns
+after it opens at tt and 0.55 ns at ss_cold, -20 C and 1.4 V (slice_read, sign-off run of commit
+08dc598), so it does not follow wl_en down, and the sense amplifiers fire once
 the row has closed, while sae is high. A write keeps the whole wl_en window. The timing that the
 chip must hold is:
 
@@ -175,7 +175,8 @@ chip must hold is:
    * - Requirement
      - Value
    * - a, col_sel, pre_n, rd and sae settled after wl_en at the macro pins (read window)
-     - within 0.126 ns (ff_hot, 1.95 V, 85 C, write_skew, sign-off run of commit d568144)
+     - within 0.124 ns (ff_hot, 1.95 V, 85 C: 0.1248 ns in write_skew, sign-off run of commit
+       08dc598)
    * - q valid after E0 (read access)
      - within 6 ns, captured at E3, 15 ns after E0
    * - rst_n low
@@ -183,8 +184,8 @@ chip must hold is:
 
 The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
 slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
-VDD. It is 0.129 ns at ff_hot and -20 C, and 0.469 ns at ss_cold (write_skew, sign-off run of
-commit d568144).
+VDD. It is 0.129 ns at ff_hot and -20 C, and 0.503 ns at ss_cold (write_skew, sign-off run of
+commit 08dc598).
 
 Operating conditions
 --------------------
@@ -209,9 +210,11 @@ columns as loads. Schematic rows use schematics with estimated wire loads.
 Results
 -------
 
-Every figure comes from one run of .ci/run on a clean clone of commit d568144: `signoff run
-signoff/sram.toml` (SIGNOFF OPEN) and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF
-PASS). The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off
+Every figure comes from one run of .ci/run on a clean clone of commit 08dc598: `signoff run
+signoff/sram.toml` and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF PASS). The
+verdict of sram.toml was SIGNOFF FAIL, on the pending underdrive_level_011 and because
+read_energy, which that run met, was still listed in signoff/pending; the row is off the list
+since. The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off
 report marks every transistor row "on the schematic". The Netlist column here gives the netlist
 that each bench simulates.
 
@@ -233,7 +236,7 @@ that each bench simulates.
      - tt, 1.8 V
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - pattern_corners
      - 0 bit errors
@@ -241,7 +244,7 @@ that each bench simulates.
      - five corners at 1.4 V
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - pattern_low_supply (stretch)
      - 0 bit errors
@@ -249,23 +252,23 @@ that each bench simulates.
      - sf_cold and fs_hot at 1.3 V
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - read_access
-     - 5.23 ns
+     - 5.15 ns
      - at most 6 ns
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - bitline_split
-     - 273 mV
+     - 264 mV
      - at least 0
      - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - sa_offset_sigma (stretch)
      - 10.2 mV
@@ -273,15 +276,15 @@ that each bench simulates.
      - ss_cold, inputs at each corner's common mode
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - split over offset sigma (goal)
-     - 26.9
+     - 26.0
      - at least 6
      - worst split over worst sigma
      - 30
      - extracted over schematic
-     - d568144
+     - 08dc598
      - met
    * - read_snm
      - 358 mV
@@ -289,7 +292,7 @@ that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - snm_gain
      - 50.2 mV
@@ -297,7 +300,7 @@ that each bench simulates.
      - sf_cold, -20 C, 1.4 V, mean
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - write_margin
      - 285 mV
@@ -305,23 +308,23 @@ that each bench simulates.
      - fs_hot, -20 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - read_energy
-     - 3.21 pJ
+     - 2.96 pJ
      - at most 3 pJ
      - tt, 1.8 V, 27 C
      - nominal
      - schematic
-     - d568144
-     - missed, open
+     - 08dc598
+     - met
    * - standby_leakage (stretch)
      - 86.6 nA
      - at most 500 nA
      - ff_hot, 1.95 V, 85 C
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - half_select (own)
      - 285 mV
@@ -329,7 +332,7 @@ that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - half_select_tail (own goal)
      - 250 mV
@@ -337,7 +340,7 @@ that each bench simulates.
      - mean less 4.5 sigma
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - unique_errors (own)
      - 0 bit errors
@@ -345,39 +348,39 @@ that each bench simulates.
      - tt
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - code_split (own)
-     - 269 mV
+     - 260 mV
      - at least 72 mV
      - code 111, fs_hot, 1.4 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - code_access (own)
-     - 5.57 ns
+     - 5.47 ns
      - at most 6 ns
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - split_hot_cold (own)
-     - 273 mV
+     - 264 mV
      - at least 240 mV
      - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - weak_pass_split (own)
-     - 276 mV
+     - 272 mV
      - at least 72 mV
      - ss_cold, pass gate 3 sigma weak
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - reset_overlap (own)
      - 0.0016 VDD
@@ -385,7 +388,7 @@ that each bench simulates.
      - ff_hot
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - underdrive_level_011 (own)
      - 0.787 to 0.831 VDD
@@ -393,7 +396,7 @@ that each bench simulates.
      - ff_hot low, sf_cold high
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - missed, out of reach
    * - underdrive_monotonic (own)
      - 1
@@ -401,7 +404,7 @@ that each bench simulates.
      - five corners
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - wordline_rise (own)
      - 0.150 ns
@@ -409,7 +412,7 @@ that each bench simulates.
      - code 011, sf_cold
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - wordline_rise_111 (own)
      - 0.228 ns
@@ -417,7 +420,7 @@ that each bench simulates.
      - code 111, sf_cold
      - nominal
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - write_skew (own)
      - 0 bit errors
@@ -425,7 +428,7 @@ that each bench simulates.
      - five corners
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - late_read_errors (own)
      - 0 bit errors
@@ -433,15 +436,15 @@ that each bench simulates.
      - ff_hot, 1.95 V, -20 and 85 C
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - late_read_split and late_read_split_high (own)
-     - 0.955 to 1.008 of on time
+     - 0.964 to 1.004 of on time
      - 0.9 to 1.1
      - ff_hot, 1.95 V
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - write_margin_fast_cold (own)
      - 755 mV
@@ -449,23 +452,23 @@ that each bench simulates.
      - ff, -20 C, 1.95 V, worst sample
      - 30
      - schematic
-     - d568144
+     - 08dc598
      - met
    * - slice_split (slice.toml, own)
-     - 252 mV
+     - 255 mV
      - at least 72 mV
      - ss_cold, the drawn slice alone
      - nominal
      - extracted
-     - d568144
+     - 08dc598
      - met
    * - model_agreement
-     - 0.71%
+     - 0.48%
      - at most 15%
-     - fs_hot (0.25 to 0.41% elsewhere)
+     - fs_hot (0.05 to 0.36% elsewhere)
      - nominal
      - model against extracted
-     - d568144
+     - 08dc598
      - met
    * - sequencer_bench
      - 0 failures
@@ -473,7 +476,7 @@ that each bench simulates.
      - untimed model, Icarus
      - none
      - RTL
-     - d568144
+     - 08dc598
      - met
    * - sequencer_reset
      - 0 unknown outputs
@@ -481,7 +484,7 @@ that each bench simulates.
      - Icarus
      - none
      - RTL
-     - d568144
+     - 08dc598
      - met
    * - flow_setup_slack
      - +0.060 ns
@@ -489,7 +492,7 @@ that each bench simulates.
      - slow Liberty corner, 5% derate
      - none
      - routed
-     - d568144
+     - 08dc598
      - met
    * - flow_hold_slack
      - +0.089 ns
@@ -497,7 +500,7 @@ that each bench simulates.
      - fast Liberty corner, 5% derate
      - none
      - routed
-     - d568144
+     - 08dc598
      - met
    * - flow_violations
      - 0
@@ -505,7 +508,7 @@ that each bench simulates.
      - routed sequencer
      - none
      - routed
-     - d568144
+     - 08dc598
      - met
    * - launch_delay (own)
      - 1.642 ns
@@ -513,51 +516,49 @@ that each bench simulates.
      - slowest clock to output, slow Liberty corner, 5% derate
      - none
      - routed
-     - d568144
+     - 08dc598
      - met
 
-The open items and their reasons are in signoff/pending. The read energy, 0.21 pJ over its limit,
-and the code-011 level, out of its band by up to 0.011 VDD at sf_cold, are the misses that bear on
-a user of the macro.
+The open items and their reasons are in signoff/pending. The code-011 level, out of its band by
+up to 0.011 VDD at sf_cold, is the one miss that bears on a user of the macro.
 
 .. figure:: datasheet_access.png
 
    Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
-   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit d568144.
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit 08dc598.
 
 .. figure:: datasheet_margins.png
 
    Worst read SNM at code 011 and worst write margin against supply, five mismatch samples a point.
-   make datasheet-sweeps on commit 7655b2b (the circuits of commit d568144) at tt, sf_cold and
-   fs_hot, not a sign-off run.
+   make datasheet-sweeps on commit 08dc598 at tt, sf_cold and fs_hot, not a sign-off run.
 
 Both margins rise with the supply at every corner swept, so the 1.4 V rows bound them. The gain of
 code 011 over code 000 does not. At sf_cold and -20 C its mean over the same five samples is
 49.0 mV at 1.4 V and 35.5, 35.7 and 38.5 mV at 1.6, 1.8 and 1.95 V, while tt and fs_hot keep 83 to
 110 mV. snm_gain judges the gain at 1.4 V alone (50.2 mV over 30 samples in the sign-off run of
-commit d568144), so no row bounds it at the higher supplies. The sweep did not run ss_cold or
+commit 08dc598), so no row bounds it at the higher supplies. The sweep did not run ss_cold or
 ff_hot.
 
 Underdrive codes
 ----------------
 
 The code selects which of the three binary-weighted capacitors share the wordline rail's charge.
-Each step lowers the level by 0.009 to 0.017 VDD. The step from 000 to 001 is 0.085 to 0.147 VDD,
+Each step lowers the level by 0.009 to 0.017 VDD. The step from 000 to 001 is 0.084 to 0.144 VDD,
 because code 000 keeps the rail on the supply. The level is read as the driver turns off, so code
-000 reads 0.915 to 0.975 VDD (underdrive, sign-off run of commit d568144).
+000 reads 0.911 to 0.973 VDD (underdrive, sign-off run of commit 08dc598).
 
 .. figure:: datasheet_wordline.png
 
    Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
-   The band is the underdrive_level_011 limit. Sign-off run of commit d568144.
+   The band is the underdrive_level_011 limit. Sign-off run of commit 08dc598.
 
-What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V,
-with the range over the five corners (sign-off run of commit d568144). The read SNM is the mean
-of five mismatch samples at 1.4 V from read_snm (make datasheet-sweeps on commit 7655b2b, the
-circuits of commit d568144). Its rail feeds no replica wordline, so its wordline sits a little
-above the underdrive bench's (0.840 against 0.823 VDD at ss, 1.4 V and -20 C on an earlier
-design, Runs at the crossings). The gain is over code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt,
-1.8 V, 27 C, sign-off run of commit d568144), and the other codes were not run.
+What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V, with
+the range over the five corners (sign-off run of commit 08dc598). The read SNM is the mean of five
+mismatch samples at 1.4 V from read_snm (make datasheet-sweeps on commit 08dc598). Its rail feeds
+no replica wordline, so its wordline sits a little above the underdrive bench's (0.840 against
+0.823 VDD at ss, 1.4 V and -20 C on an earlier design, Runs at the crossings). The gain is over
+code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt, 1.8
+V, 27 C, sign-off run of commit 08dc598), and the other codes were not run.
 
 .. list-table::
    :header-rows: 1
@@ -572,16 +573,16 @@ design, Runs at the crossings). The gain is over code 000 in the same samples. R
      - Gain, fs_hot (mV)
      - Read energy, tt
    * - 000
-     - 0.937
-     - 0.915 to 0.975
+     - 0.934
+     - 0.911 to 0.973
      - 374 / 338
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - 3.23 pJ
+     - 3.00 pJ
    * - 001
      - 0.837
-     - 0.817 to 0.858
+     - 0.817 to 0.857
      - 448 / 414
      - 74 / 76
      - 38 / 61
@@ -602,10 +603,10 @@ design, Runs at the crossings). The gain is over code 000 in the same samples. R
      - 88 / 91
      - 49 / 74
      - 100 / 102
-     - 3.21 pJ
+     - 2.96 pJ
    * - 100
      - 0.795
-     - 0.776 to 0.821
+     - 0.775 to 0.821
      - 467 / 435
      - 94 / 97
      - 53 / 79
@@ -613,7 +614,7 @@ design, Runs at the crossings). The gain is over code 000 in the same samples. R
      - not run
    * - 101
      - 0.781
-     - 0.762 to 0.809
+     - 0.761 to 0.808
      - 474 / 442
      - 100 / 104
      - 59 / 85
@@ -636,22 +637,22 @@ design, Runs at the crossings). The gain is over code 000 in the same samples. R
      - 116 / 128
      - not run
 
-SNM and gain are given at -20 / 85 C. Code 011 reads at 3.21 pJ against 3.23 pJ at code 000, so
+SNM and gain are given at -20 / 85 C. Code 011 reads at 2.96 pJ against 3.00 pJ at code 000, so
 the underdrive costs no read energy at tt, and it gains 88 to 102 mV of mean read SNM at tt and
 fs_hot, but 49 mV at sf_cold and -20 C. We have not traced why the gain is smallest at that
-corner. The lower wordline also slows the read: code_split is worst at code 111 (269 mV at
-fs_hot, 1.4 V) and code_access at code 111 (5.57 ns at ss_cold, 1.4 V).
+corner. The lower wordline also slows the read: code_split is worst at code 111 (260 mV at
+fs_hot, 1.4 V) and code_access at code 111 (5.47 ns at ss_cold, 1.4 V).
 
 .. figure:: datasheet_snm_code.png
 
    Mean read SNM against code at 1.4 V, five mismatch samples a point. make datasheet-sweeps on
-   commit 7655b2b (the circuits of commit d568144) at tt, sf_cold and fs_hot, not a sign-off run.
+   commit 08dc598 at tt, sf_cold and fs_hot, not a sign-off run.
 
 Read energy
 -----------
 
 Each block has its own supply in read_energy, and each part of the decoder its own, at tt, 1.8 V
-and 27 C (sign-off run of commit d568144). The targets are the plan's.
+and 27 C (sign-off run of commit 08dc598). The targets are the plan's.
 
 .. list-table::
    :header-rows: 1
@@ -661,16 +662,16 @@ and 27 C (sign-off run of commit d568144). The targets are the plan's.
      - Energy a read
      - Target
    * - Control buffers
-     - 0.80 pJ
+     - 0.57 pJ
      - 0.55 pJ
    * - Decoder, underdrive and replica timing
-     - 1.23 pJ
+     - 1.24 pJ
      - 1.0 pJ
    * - of which predecode
-     - 0.19 pJ
+     - 0.18 pJ
      -
    * - of which gated predecode and row enable
-     - 0.33 pJ
+     - 0.34 pJ
      -
    * - of which row gates
      - 0.10 pJ
@@ -682,26 +683,27 @@ and 27 C (sign-off run of commit d568144). The targets are the plan's.
      - 0.32 pJ
      -
    * - Array and replica column
-     - 0.65 pJ
+     - 0.66 pJ
      - 0.5 pJ
    * - Bit slices
-     - 0.53 pJ
+     - 0.49 pJ
      - 0.5 pJ
    * - Total at code 011
-     - 3.21 pJ
+     - 2.96 pJ
      - 2.55 pJ (limit 3 pJ)
    * - Total at code 000
-     - 3.23 pJ
+     - 3.00 pJ
      -
 
-The replica column closes the read wordline 0.23 ns after it opens at tt, and the bitline falls
-0.74 V by then (slice_read, same run). Every block is above its target, and the read is 0.21 pJ
-over the limit. Design failures (Read energy over the limit) gives the attempts.
+The replica column closes the read wordline 0.22 ns after it opens at tt, and the bitline falls
+0.72 V by then (slice_read, same run). The read meets its limit by 0.04 pJ. The decoder and the
+array stay above their targets, and Design failures (Read energy over the limit) gives the nine
+attempts behind the figure.
 
 .. figure:: datasheet_energy.png
 
    Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
-   Sign-off run of commit d568144.
+   Sign-off run of commit 08dc598.
 
 Layout
 ------

@@ -125,22 +125,81 @@ plan's targets:
      - 3.21 pJ
      - 2.55 pJ (limit 3 pJ)
 
-Every block is over its target. The bitlines still swing about 0.7 V at tt: trip crosses half the
-supply about 0.16 ns after rwl rises, and the close loop from trip through the pb lines, the row
-gates and the drivers' pull-downs takes another 0.17 ns, while the cell pulls its bitline at about
-3 V/ns (slice_read at tt, signoff sim on commit b4daad2 with three active cells). The control
-buffers and the row-enable chain, which holds the six delay cells that the read window needs, stay
-well above their shares. The row stays open with 3.21 pJ.
+Every block was over its target. The bitlines still swing about 0.7 V at tt: trip crosses half
+the supply about 0.16 ns after rwl rises, and the close loop from trip through the pb lines, the
+row gates and the drivers' pull-downs takes another 0.17 ns, while the cell pulls its bitline at
+about 3 V/ns (slice_read at tt, signoff sim on commit b4daad2 with three active cells). The close
+loop sets most of that swing, and shortening it costs split at fs and 85 C unless the replica
+column tracks the cell more closely (Split at fs and 85 C under split_hot_cold). The rest of the
+gap was in the control lines. Estimated from gate and wire capacitance, the column selects
+switched about 90 fF a read, because every read in read_energy changes col_sel and each select
+line also drove the write legs' gates, and the two pre_n lines carried about 110 fF.
 
-Where the remaining 0.21 pJ might come from, estimated from gate and wire capacitance at 1.8 V and
-not simulated: the column selects switch about 90 fF a read, because every read changes col_sel
-in read_energy and each select line also drives the write legs' gates (about 0.29 pJ); gating the
-write legs by wr_en would keep about 30 fF of that still in reads (about 0.1 pJ). The two pre_n
-lines carry about 110 fF (about 0.36 pJ), of which precharge pfets of 0.6 um in place of 1.0 um
-would save about 20 fF (about 0.07 pJ), if a bitline written to 0 V still recovers within a
-period at ss_cold. The close loop sets most of the bitline swing at tt, and shortening it costs
-split at fs and 85 C unless the replica column tracks the cell more closely (Split at fs and 85 C
-under split_hot_cold).
+Three more attempts followed, each run at tt, 1.8 V and 27 C:
+
+- Attempt 7 opened the write legs only in a write, from a write select that is col_sel and
+  wr_en, so a read that changes column leaves the write legs' gates and their line still. The
+  read legs follow col_sel through one inverter. wl_en, rd and sae now go without a buffer to the
+  one gate that each meets, where a buffer had switched about 9 fF of its own a read. The control
+  buffers fell from 0.80 to 0.59 pJ and the read to 3.01 pJ (read_energy, signoff sim on commit
+  3daf0d0), against an estimate of 0.1 pJ for the write legs alone.
+- Attempt 8 narrowed the precharge pair of the bitlines and the data lines from 1.0 to 0.64 um.
+  The read took 2.95 pJ (read_energy, signoff sim on commit b103251), and a bitline written to
+  0 V was back at VDD - 50 mV in 1.05 ns at ss, -20 C and 1.4 V (a scratch transient of the cell
+  on sixteen cells and 12.5 fF of wire). The sign-off run of that commit (fbd9f77, SIGNOFF FAIL)
+  found snm_gain at 19.1 mV at sf_cold, -20 C and 1.4 V, against at least 30 mV and 50.2 mV
+  before. read_snm holds the bitlines at VDD through the precharge pairs, so a narrower pair lets
+  them sag under the read current, more under the full-swing wordline than at code 011. That is
+  the likely cause, and it was not traced further. The bitline pair went back to 1.0 um.
+- Attempt 9 keeps the bitline pair at 1.0 um and narrows the data-line pair alone, a cell of its
+  own (dl_precharge), drawn by the same layout procedure with the width as its parameter. done,
+  the nor of rbl and rwl, gets a cell of its own too (done_gate): its rbl input has a 2.0 um pfet
+  and a 0.42 um nfet in place of nor2's 3.0 and 1.5 um, since rbl swings fully every read, and its
+  rwl input keeps nor2's sizes. In scratch runs (signoff sim) the read took 2.98 pJ with the done
+  gate, and the split at fs, 85 C and 1.4 V fell from 274 to 262 mV, because the lighter rbl
+  trips earlier. The narrower data-line pair saved about 0.02 pJ more.
+
+Two changes were tried on scratch trees and dropped:
+
+- The done gate with a 0.42 um nfet on rwl as well took the read to 2.91 pJ, but rwl then rose
+  ahead of the wordline and the split at fs, 85 C and 1.4 V fell to 235 mV (slice_read, signoff
+  sim), under the 240 mV of split_hot_cold.
+- Closing the row through the gated pg lines rather than the pb lines would leave the pb lines
+  still in a read. Each pg line then rises through a nor2's series pull-up into four strong
+  row-gate inputs, while rwl's copy of that stage drives one gate. At tt the replica tripped
+  before the selected pg line had risen, and no wordline opened (slice_read at tt, signoff sim,
+  a scratch tree from commit 3daf0d0). Matching rwl's stage to the real line's load would have
+  cost back most of the saving.
+
+In the sign-off run of commit 08dc598 the read takes 2.96 pJ at code 011 and 3.00 pJ at code
+000, and the row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy a read
+     - Target
+   * - Control buffers
+     - 0.57 pJ
+     - 0.55 pJ
+   * - Decoder, underdrive and replica timing
+     - 1.24 pJ: predecode 0.18, gated predecode and row enable 0.34, row gates 0.10, replica
+       timing 0.29, underdrive 0.32 pJ
+     - 1.0 pJ
+   * - Array and replica column
+     - 0.66 pJ
+     - 0.5 pJ
+   * - Bit slices
+     - 0.49 pJ
+     - 0.5 pJ
+   * - Total
+     - 2.96 pJ
+     - 2.55 pJ (limit 3 pJ)
+
+The margin is 0.04 pJ. The split at fs, 85 C and 1.4 V, which the lighter rbl cut to 264 mV in the
+same run, keeps 24 mV above split_hot_cold. The decoder and the array stay above their shares: the
+close loop and rbl's full swing cost split at fs if they are cut further.
 
 Bitlines still swinging with the replica column
 -----------------------------------------------
@@ -202,7 +261,8 @@ loop. In slice_read on commit b4daad2 with that change, the split at fs, 85 C an
 273.3 mV, at tt and 1.8 V from 444 to 480 mV, and the read energy by 0.05 pJ (read_energy at tt).
 The sense amplifier's offset bench now centres its inputs at the common modes of that read. A
 detector that trips higher on rbl, with fewer cells, would track the cell more closely still; it
-has not been tried.
+has not been tried. The done gate later took the split there to 264 mV (Read energy over the
+limit, attempt 9).
 
 Reset at the first clock edge turned precharge on under a raised wordline
 -------------------------------------------------------------------------
@@ -282,7 +342,8 @@ signoff/attempts/underdrive_level_011:
 The MOS legs account for about 0.01 VDD of the spread. The rest stays with linear capacitors, so
 it comes from what the underdrive does not size: the selected wordline's pass gates and the
 drivers' junctions on vwl. The row is out of reach (out_of_reach in signoff/sram.toml) and stays in
-signoff/pending with its figure from the sign-off run, 0.787 (ff_hot) to 0.831 VDD (sf_cold, commit d568144).
+signoff/pending with its figure from the sign-off run, 0.787 (ff_hot) to 0.831 VDD (sf_cold,
+commit 08dc598).
 
 Sense amplifier offset at the slice's common mode
 -------------------------------------------------
@@ -493,4 +554,7 @@ more than 0.5%.
 
 With the replica-timed read and clk4 at 200 MHz, the whole `.ci/run` took 38.6 minutes on a clean
 clone of commit d568144 (spec check 2168 s, the three faults of the macro 133 s), with the same
-loads.
+loads. After the read energy changes (Read energy over the limit, attempts 7 and 9) it took 29.0
+minutes on a clean clone of commit 08dc598 (spec check 1610 s, faults 120 s), under the 30-minute
+aim. Every transient ran shorter: the eight pattern runs took 667 to 769 s each against 910 to
+1020 s.

@@ -24,7 +24,9 @@ them:
   run through to the neighbouring columns.
 
 Each cell ties its own rails to the metal3 lines through via stacks, and pre_n reaches both
-precharge cells on a pair of metal2 lines mirrored about the centre line.
+precharge cells on a pair of metal2 lines mirrored about the centre line. The two precharge cells
+are one drawing with the pair's width as its parameter: 1.0 um on the bitlines and 0.64 um, the
+narrowest that keeps two contacts a side, on the data lines.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ precharge cells on a pair of metal2 lines mirrored about the centre line.
    * - write_driver
      - 5.70 um
      - 6
-   * - precharge (data lines)
+   * - dl_precharge (data lines)
      - 4.13 um
      - 3
    * - col_mux

@@ -9,12 +9,12 @@ reads one `name value` pair a line, as model_fit writes them.
 Read path
 ---------
 
-The read is timed by the replica column. sae rises with wl_en at E0 and only opens the sense
-gates. The replica column trips the detector, whose output trip pulls the pb lines low and closes
-the rows. done, the decoder's output to control, is nor2(rbl, rwl), so it rises only once the
-replica has tripped and rwl is back down, after the row has closed. Control fires the latch tails
-through a nand2 of done and sae, and one inverter for each half. For a read taken at
-E0 (times in ns, splits in mV):
+The read is timed by the replica column. sae rises with wl_en at E0 and only opens the sense gates.
+The replica column trips the detector, whose output trip pulls the pb lines low and closes the
+rows. done, the decoder's output to control, is a nor of rbl and rwl (done_gate), so it rises only
+once the replica has tripped and rwl is back down, after the row has closed. Control fires the
+latch tails through a nand2 of done and sae, and one inverter for each half. For a read taken at E0
+(times in ns, splits in mV):
 
 - the control lines reach the macro pins at E0 + t_line, and sae reaches the sense gates t_open
   later;
@@ -196,9 +196,9 @@ Each corner ran with its own output folder, `signoff sim signoff/sram.toml model
      - 237 s
 
 The design has changed since those runs (the underdrive sized for energy, three active replica
-cells in place of four). In the sign-off run of commit d568144, model_agreement reads 0.35, 0.25,
-0.41, 0.34 and 0.71% at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the table above was not
-rerun.
+cells in place of four, the unbuffered sae and the done gate). In the sign-off run of commit
+08dc598, model_agreement reads 0.22, 0.05, 0.36, 0.30 and 0.48% at tt, ss_cold, ff_hot, sf_cold
+and fs_hot, and the table above was not rerun.
 
 The terms of the access at code 011 from the same runs, in ns unless marked (the latch at the
 chain's split, with the chain run's own latch time in parentheses):
@@ -432,23 +432,24 @@ them up for as long as a period after rst_n falls.
 Read window
 ~~~~~~~~~~~
 
-The read window is 0.126 ns at ff_hot (0.129 ns at -20 C) and 0.469 ns at ss_cold (write_skew,
-sign-off run of commit d568144; 0.117 and 0.449 ns on the tree of the run above), and a, col_sel,
-pre_n, rd and sae must each reach their pins within it of wl_en. The flow reads one SDC for both Liberty corners
-into a single mode, and set_data_check has no corner option. A mode for each corner, each with its
-own SDC, would need the flow to define its scenes by mode, which its scripts do not. The SDC
-therefore sets the data checks at the slow corner's window, where they also steer repair and
-count in setup slack. flow/figures.tcl takes each corner's spread from the same checks, the
-window less their slack (clock uncertainty and common-path credit included), holds it to that
+The read window is 0.125 ns at ff_hot (0.129 ns at -20 C) and 0.503 ns at ss_cold (write_skew,
+sign-off run of commit 08dc598; 0.117 and 0.449 ns on the tree of the run above), and a, col_sel,
+pre_n, rd and sae must each reach their pins within it of wl_en. The flow reads one SDC for both
+Liberty corners into a single mode, and set_data_check has no corner option. A mode for each
+corner, each with its own SDC, would need the flow to define its scenes by mode, which its scripts
+do not. The SDC therefore sets the data checks at the slow corner's window, where they also steer
+repair and count in setup slack. flow/figures.tcl takes each corner's spread from the same checks,
+the window less their slack (clock uncertainty and common-path credit included), holds it to that
 corner's own window, and fails the run when either corner spreads wider. Both windows are set once,
-in flow/config.mk, now at 0.126 and 0.469 ns. In the run above the read lines spread 0.308 ns at
-the slow corner and 0.102 ns at the fast corner, and the sign-off run of commit d568144 gives the
-same spreads and the same slacks against the windows now set. Holding each corner to its own
-window costs no access. Growing the wl_en delay until the fast corner's window covered the slow
-corner's spread of 0.308 ns would need about 0.18 ns more window at ff, 1.95 V and -20 C. Two
-delay cells take 0.058 ns there and 0.196 ns at ss_cold, -20 C and 1.4 V (en_d4 to en_d6, scratch
-slice_read runs on commit 13396bf), so it would take about seven more cells and add about 0.7 ns
-to every access at ss_cold, which would put code_access at code 111 (5.57 ns) over its 6 ns.
+in flow/config.mk, now at 0.124 and 0.469 ns: the fast one rounded down from the sign-off run of
+commit 08dc598, and the slow one from the tree of commit 166be28, tighter than the 0.503 ns
+measured now. In the run above the read lines spread 0.308 ns at the slow corner and 0.102 ns at
+the fast corner, and the sign-off run of commit 08dc598 gives the same spreads. Holding each corner
+to its own window costs no access. Growing the wl_en delay until the fast corner's window covered
+the slow corner's spread of 0.308 ns would need about 0.18 ns more window at ff, 1.95 V and -20 C.
+Two delay cells take 0.058 ns there and 0.196 ns at ss_cold, -20 C and 1.4 V (en_d4 to en_d6,
+scratch slice_read runs on commit 13396bf), so it would take about seven more cells and add about
+0.7 ns to every access at ss_cold, which would put code_access at code 111 (5.47 ns) over its 6 ns.
 
 The flow's power report gives 35.4 pJ an access at the fast corner at 200 MHz, with the activity
 set in flow/figures.tcl and no simulated activity behind it, so that figure is an estimate.

@@ -48,7 +48,7 @@ Sources
 
 | Place | Contents |
 |---|---|
-| xschem/ | Leaf cells as xschem schematics with symbols: bitcell, replica_cell, precharge, col_mux, write_driver, sense_amp, nand2, nor2, inverter, buffer, delay_cell, detector, row_gate, wl_driver, wl_underdrive |
+| xschem/ | Leaf cells as xschem schematics with symbols: bitcell, replica_cell, precharge (bitlines), dl_precharge (data lines), col_mux, write_driver, sense_amp, nand2, nor2, inverter, buffer, delay_cell, detector, row_gate, done_gate, wl_driver, wl_underdrive |
 | spice/ | The levels above the leaves: column, replica_column, bit_slice, column_slice (the drawn slice), control, row_decoder, array and array_loads (typed by scripts/gen_array.py) and sram_core |
 | layout/ | slice.tcl, the Magic script that draws the column slice and each of its cells |
 | rtl/ | sram_seq, the access sequencer |
@@ -107,19 +107,20 @@ A read cannot wait an edge within its access time, so a, col_sel, pre_n, rd and 
 before the delayed wl_en reaches the row gates. The read window is the time from wl_en at the
 macro pin to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the
 pin to its predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At
-ff_hot and 1.95 V it is 0.126 ns at 85 C and 0.129 ns at -20 C, and 0.469 ns at ss_cold
-(write_skew on the extracted slice, sign-off run of commit d568144). The flow holds
-those five lines within the window of wl_en at each Liberty corner, 0.126 ns at the fast one and
-0.469 ns at the slow one. At the window's edge a late rd costs the most: the split falls to 0.96
-of the on-time read at ff_hot and -20 C, and to 0.92 at ss_cold and 0.88 at sf_cold, -20 C, where
-no row judges it and the routed lines arrive within 0.31 ns of wl_en. The flow judges each Liberty
+ff_hot and 1.95 V it is 0.125 ns at 85 C and 0.129 ns at -20 C, and 0.503 ns at ss_cold
+(write_skew on the extracted slice, sign-off run of commit 08dc598). The flow holds
+those five lines within the window of wl_en at each Liberty corner, 0.124 ns at the fast one and
+0.469 ns at the slow one, an earlier run's window at ss_cold and tighter than the 0.503 ns measured
+now. At the window's edge a late rd costs the most: the split falls to 0.96 of the on-time read at
+ff_hot, and to 0.89 at ss_cold (-20 C) and 0.92 at fs_hot (85 C) in the same run, where no row
+judges it and the routed lines arrive within 0.31 ns of wl_en. The flow judges each Liberty
 corner against the window that write_skew measures at its own corner, rather than growing the
 wl_en delay until the fast corner's window covers the slow corner's spread of 0.31 ns, which
 would take about seven more delay cells and 0.7 ns of access at ss_cold (doc/model.rst, Read
 window). The decoder delays wl_en by six delay cells and a buffer, two more than before the
 energy sizing, because the fast corner's own window had fallen to 0.05 ns against a spread of
 0.10 ns there. Those two cells cost 0.20 ns of access at ss_cold, -20 C and 1.4 V (en_d4 to en_d6
-in a scratch slice_read on commit 13396bf), where read access is 5.23 ns.
+in a scratch slice_read on commit 13396bf), where read access is 5.15 ns.
 
 write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
 in another row, and then repeats the pair with each of those lines late by the window. The
@@ -150,8 +151,10 @@ Results
 -------
 
 Every figure below comes from one run, `signoff run signoff/sram.toml` made by .ci/run on a clean
-clone of commit d568144 on 2026-12-25 (verdict SIGNOFF OPEN, with read_energy and
-underdrive_level_011 missed and both on signoff/pending; signoff/slice.toml SIGNOFF PASS). Each
+clone of commit 08dc598 on 2026-12-25, with signoff/slice.toml SIGNOFF PASS. Its verdict was
+SIGNOFF FAIL for one reason besides the pending underdrive_level_011: read_energy, met in that run,
+was still listed in signoff/pending, and signoff fails a pending row that nothing fails under. The
+row is off the list since. Each
 is the worst over the corners and mismatch samples that its row names. The column slice is drawn
 (doc/layout.rst): figures marked extracted come from benches that simulate its extracted netlist
 with the schematic control, decoder, replica column and the other columns as loads, and the rest
@@ -163,22 +166,22 @@ specification's rows.
 | pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met, schematic |
 | pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic |
 | pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic |
-| read_access | 5.23 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted |
-| bitline_split | 273 mV | at least 0 | fs_hot, 85 C, 1.4 V | met, extracted |
+| read_access | 5.15 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted |
+| bitline_split | 264 mV | at least 0 | fs_hot, 85 C, 1.4 V | met, extracted |
 | sa_offset_sigma (stretch) | 10.2 mV | at most 25 mV | ss_cold, 30 samples, inputs at each corner's common mode | met, schematic |
-| split over offset sigma (goal) | 26.9 | at least 6 | worst split over worst sigma | met |
+| split over offset sigma (goal) | 26.0 | at least 6 | worst split over worst sigma | met |
 | read_snm | 358 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic |
 | snm_gain | 50.2 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic |
 | write_margin | 285 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic |
-| read_energy | 3.21 pJ | at most 3 pJ | tt, 1.8 V, 27 C | missed, open |
+| read_energy | 2.96 pJ | at most 3 pJ | tt, 1.8 V, 27 C | met, schematic |
 | standby_leakage (stretch) | 86.6 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met, schematic |
 | half_select (own) | 285 mV | above 0 | sf_cold, 85 C, worst of 30 | met, schematic |
 | half_select_tail (own goal) | 250 mV | above 0 | mean less 4.5 sigma | met, schematic |
 | unique_errors (own) | 0 bit errors | 0 | tt | met, schematic |
-| code_split (own) | 269 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted |
-| code_access (own) | 5.57 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted |
-| split_hot_cold (own) | 273 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met, extracted |
-| weak_pass_split (own) | 276 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
+| code_split (own) | 260 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted |
+| code_access (own) | 5.47 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted |
+| split_hot_cold (own) | 264 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met, extracted |
+| weak_pass_split (own) | 272 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
 | reset_overlap (own) | 0.0016 VDD | at most 0.1 VDD | ff_hot | met, extracted |
 | underdrive_level_011 (own) | 0.787 to 0.831 VDD | 0.79 to 0.82 VDD | ff_hot low, sf_cold high | missed, out of reach |
 | underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic |
@@ -186,10 +189,10 @@ specification's rows.
 | wordline_rise_111 (own) | 0.228 ns | at most 0.4 ns | code 111, sf_cold | met, schematic |
 | write_skew (own) | 0 bit errors | 0 | five corners | met, extracted |
 | late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted |
-| late_read_split and late_read_split_high (own) | 0.955 to 1.008 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
+| late_read_split and late_read_split_high (own) | 0.964 to 1.004 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
 | write_margin_fast_cold (own) | 755 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic |
-| slice_split (slice.toml, own) | 252 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
-| model_agreement | 0.71% | at most 15% | fs_hot (0.25 to 0.41% elsewhere) | met, model against extracted |
+| slice_split (slice.toml, own) | 255 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
+| model_agreement | 0.48% | at most 15% | fs_hot (0.05 to 0.36% elsewhere) | met, model against extracted |
 | sequencer_bench | 0 failures | 0 | untimed model, Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
 | flow_setup_slack | +0.060 ns | at least 0 | slow Liberty corner, 5% derate | met |
@@ -202,52 +205,58 @@ tt, 1.8 V and 27 C (read_energy, same run), against the plan's targets:
 
 | Block | Energy a read | Target |
 |---|---|---|
-| Control buffers | 0.80 pJ | 0.55 pJ |
-| Decoder, underdrive and replica timing | 1.23 pJ | 1.0 pJ |
-| of which predecode | 0.19 pJ | |
-| of which gated predecode and row enable | 0.33 pJ | |
+| Control buffers | 0.57 pJ | 0.55 pJ |
+| Decoder, underdrive and replica timing | 1.24 pJ | 1.0 pJ |
+| of which predecode | 0.18 pJ | |
+| of which gated predecode and row enable | 0.34 pJ | |
 | of which row gates | 0.10 pJ | |
 | of which replica timing (rwl's path, detector, done) | 0.29 pJ | |
 | of which underdrive (wordlines through vwl, legs) | 0.32 pJ | |
-| Array and replica column | 0.65 pJ | 0.5 pJ |
-| Bit slices | 0.53 pJ | 0.5 pJ |
-| Total at code 011 | 3.21 pJ | 2.55 pJ (limit 3 pJ) |
-| Total at code 000 | 3.23 pJ | |
+| Array and replica column | 0.66 pJ | 0.5 pJ |
+| Bit slices | 0.49 pJ | 0.5 pJ |
+| Total at code 011 | 2.96 pJ | 2.55 pJ (limit 3 pJ) |
+| Total at code 000 | 3.00 pJ | |
+
+The read met its limit only after nine attempts, which Design failures (Read energy over the
+limit) records. The last three took the write legs' selects out of every read, dropped the buffers
+on wl_en, rd and sae, gave done a gate with less load on rbl, and narrowed the data lines' precharge
+pair. The control buffers are now near their share; the decoder and the array stay above theirs.
 
 Notes on the same run:
 
-- The whole `.ci/run` took 38.6 minutes of wall time on 8 cores, with nothing else running, the
-  spec check 2168 s and the three planted faults of sram.toml 133 s of it. Summed over its runs
+- The whole `.ci/run` took 29.0 minutes of wall time on 8 cores, with nothing else running, the
+  spec check 1610 s and the three planted faults of sram.toml 120 s of it. Summed over its runs
   (each on one core; ngspice's elapsed time where its log prints one, the log's file times
-  otherwise): pattern 7608 s (8 runs), read_snm 2069 s (300), write_margin 1089 s (180),
-  code_sweep 997 s (40), model_fit about 955 s (5), read_energy 710 s (1), write_skew 685 s (7),
-  slice_read 639 s (15), sa_offset 365 s (150), underdrive 241 s (5), the flow 118 s on up to
-  four cores, weak_pass 50 s (2) and standby 31 s (1). signoff/slice.toml took a few seconds. The pattern runs,
-  of 910 to 1020 s each, hold all eight cores for the first 16 minutes, and read_energy, which starts
-  24 minutes in, sets the end of the spec check.
-- The read is timed by the replica column. At tt and 1.8 V the wordline is up 0.23 ns, the bitline
-  falls 0.74 V before the row closes, and the latch inputs split by 480 mV; at ss_cold, -20 C and
-  1.4 V the wordline is up 0.57 ns and the split is 318 mV. The latch tails fire 0.18 ns after
-  done at tt and 0.44 ns at ss_cold (t_sae_ns), on a row that has already closed, so that delay
+  otherwise): pattern 5708 s (8 runs), read_snm 1679 s (300), write_margin 912 s (180),
+  model_fit about 757 s (5, wall time of each command), code_sweep 706 s (40), read_energy 495 s
+  (1), write_skew 492 s (7), slice_read 395 s (15), sa_offset 292 s (150), underdrive 200 s (5),
+  the flow 100 s on up to four cores, weak_pass 38 s (2) and standby 27 s (1).
+  signoff/slice.toml took a few seconds. The pattern runs, of 667 to 769 s each, hold all eight
+  cores for the first 13 minutes, and read_energy, which starts about 19 minutes in, sets the end
+  of the spec check.
+- The read is timed by the replica column. At tt and 1.8 V the wordline is up 0.22 ns, the bitline
+  falls 0.72 V before the row closes, and the latch inputs split by 474 mV; at ss_cold, -20 C and
+  1.4 V the wordline is up 0.55 ns and the split is 320 mV. The latch tails fire 0.19 ns after
+  done at tt and 0.46 ns at ss_cold (t_sae_ns), on a row that has already closed, so that delay
   adds no split (slice_read).
-- sa_offset centres its inputs at each corner's common mode at the latch tails, 170, 106, 200, 98
-  and 79 mV below VDD at tt, ss_cold, ff_hot, sf_cold and fs_hot, and reads 10.0, 10.2, 9.5, 10.0
+- sa_offset centres its inputs at each corner's common mode at the latch tails, 168, 108, 194, 91
+  and 75 mV below VDD at tt, ss_cold, ff_hot, sf_cold and fs_hot, and reads 10.0, 10.2, 9.5, 10.0
   and 10.1 mV of sigma there.
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 86.6 nA and the row decoder 14.6 uA. No
   row bounds the decoder's leakage.
-- The read window is 0.126 ns at ff_hot, 1.95 V and 85 C, 0.129 ns at -20 C, and 0.469 ns at
+- The read window is 0.125 ns at ff_hot, 1.95 V and 85 C, 0.129 ns at -20 C, and 0.503 ns at
   ss_cold (write_skew). The routed sequencer's read lines spread over 0.102 ns at the fast Liberty
   corner and 0.308 ns at the slow one (flow).
-- model_agreement is 0.35, 0.25, 0.41, 0.34 and 0.71% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+- model_agreement is 0.22, 0.05, 0.36, 0.30 and 0.48% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - The flow's power report gives 35.4 pJ an access for the sequencer at the fast corner, against
-  the macro's 3.21 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
+  the macro's 2.96 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
 Planted faults
 --------------
 
 Each fault is a patch in tests/faults/ that the sign-off run applies to a copy of the tree. In the
-run of commit d568144 every one failed its row, and the same rows pass without it.
+run of commit 08dc598 every one failed its row, and the same rows pass without it.
 
 | Fault | Slip | Caught by |
 |---|---|---|

@@ -159,46 +159,48 @@ is the worst over the corners and mismatch samples that its row names. The colum
 (doc/layout.rst): figures marked extracted come from benches that simulate its extracted netlist
 with the schematic control, decoder, replica column and the other columns as loads, and the rest
 from schematics with estimated wire loads. Rows marked own are the project's additions to the
-specification's rows.
+specification's rows. The last column gives each row's figure at commit 51815ad, before the
+read was timed by the replica column and clk4 slowed to 200 MHz, as its README gives them (from
+the sign-off run of commit d5ddd0f); its worst corner can differ from the one given here.
 
-| Row | Figure | Limit | Where | Status |
-|---|---|---|---|---|
-| pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met, schematic |
-| pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic |
-| pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic |
-| read_access | 5.15 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted |
-| bitline_split | 264 mV | at least 0 | fs_hot, 85 C, 1.4 V | met, extracted |
-| sa_offset_sigma (stretch) | 10.2 mV | at most 25 mV | ss_cold, 30 samples, inputs at each corner's common mode | met, schematic |
-| split over offset sigma (goal) | 26.0 | at least 6 | worst split over worst sigma | met |
-| read_snm | 358 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic |
-| snm_gain | 50.2 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic |
-| write_margin | 285 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic |
-| read_energy | 2.96 pJ | at most 3 pJ | tt, 1.8 V, 27 C | met, schematic |
-| standby_leakage (stretch) | 86.6 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met, schematic |
-| half_select (own) | 285 mV | above 0 | sf_cold, 85 C, worst of 30 | met, schematic |
-| half_select_tail (own goal) | 250 mV | above 0 | mean less 4.5 sigma | met, schematic |
-| unique_errors (own) | 0 bit errors | 0 | tt | met, schematic |
-| code_split (own) | 260 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted |
-| code_access (own) | 5.47 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted |
-| split_hot_cold (own) | 264 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met, extracted |
-| weak_pass_split (own) | 272 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic |
-| reset_overlap (own) | 0.0016 VDD | at most 0.1 VDD | ff_hot | met, extracted |
-| underdrive_level_011 (own) | 0.787 to 0.831 VDD | 0.79 to 0.82 VDD | ff_hot low, sf_cold high | missed, out of reach |
-| underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic |
-| wordline_rise (own) | 0.150 ns | at most 0.4 ns | code 011, sf_cold | met, schematic |
-| wordline_rise_111 (own) | 0.228 ns | at most 0.4 ns | code 111, sf_cold | met, schematic |
-| write_skew (own) | 0 bit errors | 0 | five corners | met, extracted |
-| late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted |
-| late_read_split and late_read_split_high (own) | 0.964 to 1.004 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted |
-| write_margin_fast_cold (own) | 755 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic |
-| slice_split (slice.toml, own) | 255 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted |
-| model_agreement | 0.48% | at most 15% | fs_hot (0.05 to 0.36% elsewhere) | met, model against extracted |
-| sequencer_bench | 0 failures | 0 | untimed model, Icarus | met |
-| sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
-| flow_setup_slack | +0.060 ns | at least 0 | slow Liberty corner, 5% derate | met |
-| flow_hold_slack | +0.089 ns | at least 0 | fast Liberty corner, 5% derate | met |
-| flow_violations | 0 | 0 | routed sequencer | met |
-| launch_delay (own) | 1.642 ns | at most 1.7 ns | slowest clock to output, slow Liberty corner, 5% derate | met |
+| Row | Figure | Limit | Where | Status | Commit 51815ad |
+|---|---|---|---|---|---|
+| pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met, schematic | 0 bit errors |
+| pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic | 0 bit errors |
+| pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic | 0 bit errors |
+| read_access | 5.15 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted | 4.68 ns |
+| bitline_split | 264 mV | at least 0 | fs_hot, 85 C, 1.4 V | met, extracted | 504 mV |
+| sa_offset_sigma (stretch) | 10.2 mV | at most 25 mV | ss_cold, 30 samples, inputs at each corner's common mode | met, schematic | 124.2 mV |
+| split over offset sigma (goal) | 26.0 | at least 6 | worst split over worst sigma | met | 4.06 |
+| read_snm | 358 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic | 333 mV |
+| snm_gain | 50.2 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic | 36.3 mV |
+| write_margin | 285 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic | 305 mV |
+| read_energy | 2.96 pJ | at most 3 pJ | tt, 1.8 V, 27 C | met, schematic | 4.15 pJ |
+| standby_leakage (stretch) | 86.6 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met, schematic | 81.5 nA |
+| half_select (own) | 285 mV | above 0 | sf_cold, 85 C, worst of 30 | met, schematic | 273 mV |
+| half_select_tail (own goal) | 250 mV | above 0 | mean less 4.5 sigma | met, schematic | 242 mV |
+| unique_errors (own) | 0 bit errors | 0 | tt | met, schematic | 0 bit errors |
+| code_split (own) | 260 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted | 281 mV |
+| code_access (own) | 5.47 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted | 4.69 ns |
+| split_hot_cold (own) | 264 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met, extracted | 504 mV |
+| weak_pass_split (own) | 272 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic | 335 mV |
+| reset_overlap (own) | 0.0016 VDD | at most 0.1 VDD | ff_hot | met, extracted | 0.0093 VDD |
+| underdrive_level_011 (own) | 0.787 to 0.831 VDD | 0.79 to 0.82 VDD | ff_hot low, sf_cold high | missed, out of reach | 0.783 to 0.823 VDD |
+| underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic | 1 |
+| wordline_rise (own) | 0.150 ns | at most 0.4 ns | code 011, sf_cold | met, schematic | 0.160 ns |
+| wordline_rise_111 (own) | 0.228 ns | at most 0.4 ns | code 111, sf_cold | met, schematic | 0.322 ns |
+| write_skew (own) | 0 bit errors | 0 | five corners | met, extracted | 0 bit errors |
+| late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted | 0 bit errors |
+| late_read_split and late_read_split_high (own) | 0.964 to 1.004 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted | 0.996 to 1.006 of on time |
+| write_margin_fast_cold (own) | 755 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic | 772 mV |
+| slice_split (slice.toml, own) | 255 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted | 252 mV |
+| model_agreement | 0.48% | at most 15% | fs_hot (0.05 to 0.36% elsewhere) | met, model against extracted | 9.3% |
+| sequencer_bench | 0 failures | 0 | untimed model, Icarus | met | 0 failures |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus | met | 0 unknown outputs |
+| flow_setup_slack | +0.060 ns | at least 0 | slow Liberty corner, 5% derate | met | -2.14 ns |
+| flow_hold_slack | +0.089 ns | at least 0 | fast Liberty corner, 5% derate | met | +0.161 ns |
+| flow_violations | 0 | 0 | routed sequencer | met | 0 |
+| launch_delay (own) | 1.642 ns | at most 1.7 ns | slowest clock to output, slow Liberty corner, 5% derate | met | no row |
 
 Read energy by block, from each block's own supply and each part of the decoder from its own, at
 tt, 1.8 V and 27 C (read_energy, same run), against the plan's targets:

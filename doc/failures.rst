@@ -557,4 +557,7 @@ clone of commit d568144 (spec check 2168 s, the three faults of the macro 133 s)
 loads. After the read energy changes (Read energy over the limit, attempts 7 and 9) it took 29.0
 minutes on a clean clone of commit 08dc598 (spec check 1610 s, faults 120 s), under the 30-minute
 aim. Every transient ran shorter: the eight pattern runs took 667 to 769 s each against 910 to
-1020 s.
+1020 s. A second run, on a clean clone of commit cdceb1f with the same circuits and the same
+figures, took 33.8 minutes (spec check 1888 s, faults 126 s), with 2 to 48% more CPU in the same
+benches (pattern 2%, code_sweep 48%), so the aim of 30 minutes is met on some runs and not on
+others (ci_wall_time in signoff/pending).

@@ -227,7 +227,8 @@ pair. The control buffers are now near their share; the decoder and the array st
 Notes on the same run:
 
 - The whole `.ci/run` took 29.0 minutes of wall time on 8 cores, with nothing else running, the
-  spec check 1610 s and the three planted faults of sram.toml 120 s of it. Summed over its runs
+  spec check 1610 s and the three planted faults of sram.toml 120 s of it. A later run on commit
+  cdceb1f, with the same figures, took 33.8 minutes, over the aim of 30 (signoff/pending). Summed over its runs
   (each on one core; ngspice's elapsed time where its log prints one, the log's file times
   otherwise): pattern 5708 s (8 runs), read_snm 1679 s (300), write_margin 912 s (180),
   model_fit about 757 s (5, wall time of each command), code_sweep 706 s (40), read_energy 495 s

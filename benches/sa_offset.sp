@@ -6,10 +6,10 @@ sense amplifier input offset by bisection
 * The extracted slice's common mode at the fire of the latch tails (slice_read cm_drop_mv, nominal
 * cell, code 011, replica-timed read with three active replica cells and the done gate) at each
 * corner's own supply and temperature: 168, 108, 194, 91 and 75 mV at tt, ss_cold, ff_hot, sf_cold
-* and fs_hot (slice_read, signoff sim on the tree that adds done_gate and dl_precharge). A deck
-* is given no corner name, so the table is keyed on the kit's nfet vth0 shift, which is unique to
-* each process and so to each corner here (sf, ff, tt, ss, fs in the order of the table). A row can
-* still set vcm_drop itself.
+* and fs_hot (slice_read, signoff sim on the tree that adds done_gate and dl_precharge, and the
+* sign-off run of commit 08dc598). A deck is given no corner name, so the table is keyed on the
+* kit's nfet vth0 shift, which is unique to each process and so to each corner here (sf, ff, tt, ss,
+* fs in the order of the table). A row can still set vcm_drop itself.
 .param process_shift=sw_vth0_sky130_fd_pr__nfet_01v8
 .param vcm_drop='process_shift < -0.021 ? 0.091 : process_shift < -0.0075 ? 0.194 : process_shift < 0.0075 ? 0.168 : process_shift < 0.021 ? 0.108 : 0.075'
 .param t_release=2n t_set=2.2n t_sae=4.6n

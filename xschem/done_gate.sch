@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {PA 2.0, the rbl input: rbl swings fully every read; with NA it puts 2.4 um of gate on rbl against 4.5 um in nor2, which takes the split at fs, 85 C from 274 to 262 mV; done drives only the sense gate and its wire} 160 50 0 0 0.2 0.2 {}
+T {PA 2.0, the rbl input: rbl swings fully every read; with NA it puts 2.4 um of gate on rbl against 4.5 um in nor2, which takes the split at fs, 85 C from 274 mV (slice_read, signoff sim on commit 3daf0d0) to 264 mV (sign-off run of commit 08dc598, with the narrower data-line pair); done drives only the sense gate and its wire} 160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l6 sig_type=std_logic lab=stack}
@@ -32,4 +32,4 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l14 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {NB 3.0 as nor2, so rwl keeps the load per micron of pull-up of a wordline; 0.42 cut 0.07 pJ but the split at fs, 85 C fell to 235 mV} 1060 50 0 0 0.2 0.2 {}
+T {NB 3.0 as nor2, so rwl keeps the load per micron of pull-up of a wordline; 0.42 cut 0.07 pJ but the split at fs, 85 C fell to 235 mV in a scratch signoff sim (Design failures, Read energy)} 1060 50 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 80 100 0 0 {name=l0_g lab=pre_n}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l0_t lab=vdd}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l0_s lab=bl}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l0_b lab=vdd}
-T {PL 1.0/0.15: holds the bitline at VDD against the cell's read current; at 0.64 the mean SNM gain of code 011 at sf, -20 C fell from 50 to 19 mV in read_snm, which holds the bitlines through this pair} 40 150 0 0 0.2 0.2 {}
+T {PL 1.0/0.15: holds the bitline at VDD against the cell's read current; at 0.64 the mean SNM gain of code 011 at sf, -20 C fell from 50 to 19 mV in read_snm (sign-off run of commit fbd9f77), which holds the bitlines through this pair} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 100 0 0 {name=MPR W=1.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 100 0 0 {name=l1_g lab=pre_n}
 C {devices/lab_pin.sym} 380 70 0 0 {name=l1_t lab=vdd}

@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 CELLS := bitcell replica_cell precharge col_mux write_driver sense_amp nand2 inverter wl_driver wl_underdrive buffer delay_cell nor2 detector row_gate done_gate dl_precharge
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/slice.vvp $(BUILD)/cosim/skew.vvp
+COSIM := $(BUILD)/cosim/pattern.vvp $(BUILD)/cosim/unique.vvp $(BUILD)/cosim/slice.vvp $(BUILD)/cosim/skew.vvp $(BUILD)/cosim/rows.vvp
 GENERATED := spice/array.spice spice/array_loads.spice benches/state_macro.spice benches/state_array.spice benches/state_slice.spice benches/state_slice_checkerboard.spice
 CONFIGS := $(wildcard signoff/*.toml)
 RTL := rtl/sram_seq.sv
@@ -47,6 +47,10 @@ $(BUILD)/cosim/slice.vvp: $(RTL) benches/sram_bench.sv
 $(BUILD)/cosim/skew.vvp: $(RTL) benches/sram_bench.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -DSKEW -o $@ $^
+
+$(BUILD)/cosim/rows.vvp: $(RTL) benches/sram_bench.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -DROWS -o $@ $^
 
 # LAYOUT
 # Magic writes every cell of the slice into build/layout, where the sign-off configurations read them.

@@ -1,9 +1,17 @@
 // Request generator and checker around sram_seq, cosimulated with the macro's transistors.
 `timescale 1ns/1ps
 
+`ifdef SKEW
+`define LATE_LINES
+`elsif ROWS
+`define LATE_LINES
+`endif
+
 module sram_bench (
 `ifdef SKEW
     input  logic [13:0] sense,         // {hdr_off, rd at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
+`elsif ROWS
+    input  logic [15:0] sense,         // {hdr_off, rd at the pin, pb0, a3 at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
 `else
     input  logic [7:0]  q,
 `endif
@@ -31,7 +39,7 @@ module sram_bench (
     logic [1:0] col_sel;
     logic [4:1] a;
     logic [7:0] d, dout;
-`ifdef SKEW
+`ifdef LATE_LINES
     logic [7:0] q;
 
     assign q = sense[7:0];
@@ -40,12 +48,13 @@ module sram_bench (
     sram_seq seq (.clk4, .rst_n, .cs, .we, .addr, .din, .q, .pre_n, .wl_en, .rd, .sae, .wr_en,
                   .col_sel, .a, .d, .dout, .ready, .valid);
 
-`ifdef SKEW
+`ifdef LATE_LINES
     // LATE LINES
     // Each of these lines reaches the pins through a transport delay, zero except in the access
     // under test. The delay is changed only while the lines are still, so no edge is lost.
+    // a3 and a4 take row_late on top of a_late.
     real  pre_n_late = 0.0, rd_late = 0.0, sae_late = 0.0, col_sel0_late = 0.0, col_sel1_late = 0.0;
-    real  a_late = 0.0, d_late = 0.0;
+    real  a_late = 0.0, row_late = 0.0, d_late = 0.0;
     logic pre_n_pin, rd_pin, sae_pin;
     logic [1:0] col_sel_pin;
     logic [4:1] a_pin;
@@ -56,10 +65,21 @@ module sram_bench (
     always @(sae) sae_pin <= #(sae_late) sae;
     always @(col_sel[0]) col_sel_pin[0] <= #(col_sel0_late) col_sel[0];
     always @(col_sel[1]) col_sel_pin[1] <= #(col_sel1_late) col_sel[1];
-    always @(a) a_pin <= #(a_late) a;
+    always @(a[2:1]) a_pin[2:1] <= #(a_late) a[2:1];
+    always @(a[4:3]) a_pin[4:3] <= #(a_late + row_late) a[4:3];
     always @(d) d_pin <= #(d_late) d;
 
     assign pins = {pre_n_pin, wl_en, rd_pin, sae_pin, wr_en, col_sel_pin, a_pin, d_pin};
+
+    // Called when an access has returned. valid is cleared at each E0, so a read that never
+    // happened leaves it low, and then every bit counts as wrong.
+    function automatic int wrong_bits(input logic [7:0] expected);
+        int wrong = 0;
+        if (valid !== 1'b1) return 8;
+        for (int i = 0; i < 8; i++)
+            if (dout[i] !== expected[i]) wrong++;
+        return wrong;
+    endfunction
 `else
     assign pins = {pre_n, wl_en, rd, sae, wr_en, col_sel, a, d};
 `endif
@@ -180,16 +200,6 @@ module sram_bench (
     always @(posedge sense[12]) if (timing_read) rd_rise = $realtime;
     always @(posedge sense[13]) if (timing_read) hdr_off_rise = $realtime;
 
-    // Called when an access has returned. valid is cleared at each E0, so a read that never
-    // happened leaves it low, and then every bit counts as wrong.
-    function automatic int wrong_bits(input logic [7:0] expected);
-        int wrong = 0;
-        if (valid !== 1'b1) return 8;
-        for (int i = 0; i < 8; i++)
-            if (dout[i] !== expected[i]) wrong++;
-        return wrong;
-    endfunction
-
     // Word 0 is written 00 and words 3 and 2 (row 1) FF, then word 1 FF with col_sel0, a and d
     // late. The write of word 2 leaves column 0 selected and d at FF, so while col_sel0 is late
     // the write driver already drives the new data toward word 0's column. Word 0 is read back
@@ -263,6 +273,89 @@ module sram_bench (
         $display("late_errors = %0d", late_errors);
         $display("late_ns = %0.3f", window);
         $display("line_path_ns = %0.3f", line_path);
+    end
+`elsif ROWS
+    int   errors = 0;
+    logic timing_read = 1'b0;
+    real  wl_en_rise = 0.0;
+    real  en_row_rise = 0.0;
+    real  a1_fall = 0.0;
+    real  pa0_rise = 0.0;
+    real  a3_fall = 0.0;
+    real  pb0_rise = 0.0;
+    real  rd_rise = 0.0;
+    real  hdr_off_rise = 0.0;
+    real  line_path;
+    real  window;
+
+    always @(posedge sense[8]) if (timing_read) wl_en_rise = $realtime;
+    always @(posedge sense[9]) if (timing_read) en_row_rise = $realtime;
+    always @(negedge sense[10]) if (timing_read) a1_fall = $realtime;
+    always @(posedge sense[11]) if (timing_read) pa0_rise = $realtime;
+    always @(negedge sense[12]) if (timing_read) a3_fall = $realtime;
+    always @(posedge sense[13]) if (timing_read) pb0_rise = $realtime;
+    always @(posedge sense[14]) if (timing_read) rd_rise = $realtime;
+    always @(posedge sense[15]) if (timing_read) hdr_off_rise = $realtime;
+
+    // Word 0 (row 0) is written 00, words 30 (row 15) and 2 (row 1) FF. Words 30 and 0 are read
+    // on time, and the read of word 0, which moves all four address lines down, times the read
+    // window. After word 2 is written again, words 30, 0, 30, 2 and 0 are read with a3 and a4
+    // late by that window: up after a write and after a read, down after a read.
+    // E0 of access n is at 22.5 + 20 n ns.
+    initial begin
+        cs = 1'b0;
+        we = 1'b0;
+        addr = '0;
+        din = '0;
+        repeat (RESET_EDGES) @(posedge clk4);
+        @(negedge clk4);
+        rst_n = 1'b1;
+
+        access(1'b1, 5'd0, 8'h00);
+        access(1'b1, 5'd30, 8'hff);
+        access(1'b1, 5'd2, 8'hff);
+
+        // ON-TIME READS
+        access(1'b0, 5'd30, '0);
+        errors += wrong_bits(8'hff);
+        timing_read = 1'b1;
+        access(1'b0, 5'd0, '0);
+        timing_read = 1'b0;
+        errors += wrong_bits(8'h00);
+
+        // The window is the enable's lead at the row gates less the longer of two line paths, a1
+        // to its predecode line and rd to the header's gate. An enable that never rose gives no
+        // window, and the late reads then count as wrong.
+        line_path = pa0_rise - a1_fall;
+        if (hdr_off_rise - rd_rise > line_path)
+            line_path = hdr_off_rise - rd_rise;
+        window = (en_row_rise - wl_en_rise) - line_path;
+        if (window <= 0.0) begin
+            window = 0.0;
+            errors += 40;
+        end
+
+        // LATE READS
+        access(1'b1, 5'd2, 8'hff);
+        row_late = window;
+        access(1'b0, 5'd30, '0);
+        errors += wrong_bits(8'hff);
+        access(1'b0, 5'd0, '0);
+        errors += wrong_bits(8'h00);
+        access(1'b0, 5'd30, '0);
+        errors += wrong_bits(8'hff);
+        access(1'b0, 5'd2, '0);
+        errors += wrong_bits(8'hff);
+        access(1'b0, 5'd0, '0);
+        errors += wrong_bits(8'h00);
+        row_late = 0.0;
+
+        $display("errors = %0d", errors);
+        $display("late_ns = %0.3f", window);
+        $display("enable_lead_ns = %0.3f", en_row_rise - wl_en_rise);
+        $display("a1_path_ns = %0.3f", pa0_rise - a1_fall);
+        $display("a3_path_ns = %0.3f", pb0_rise - a3_fall);
+        $display("rd_path_ns = %0.3f", hdr_off_rise - rd_rise);
     end
 `else
     initial begin

@@ -11,7 +11,7 @@ module sram_bench (
 `ifdef SKEW
     input  logic [13:0] sense,         // {hdr_off, rd at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
 `elsif ROWS
-    input  logic [15:0] sense,         // {hdr_off, rd at the pin, pb0, a3 at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
+    input  logic [16:0] sense,         // {pg0, hdr_off, rd at the pin, pb0, a3 at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
 `else
     input  logic [7:0]  q,
 `endif
@@ -283,6 +283,7 @@ module sram_bench (
     real  pa0_rise = 0.0;
     real  a3_fall = 0.0;
     real  pb0_rise = 0.0;
+    real  pg0_rise = 0.0;
     real  rd_rise = 0.0;
     real  hdr_off_rise = 0.0;
     real  line_path;
@@ -296,6 +297,7 @@ module sram_bench (
     always @(posedge sense[13]) if (timing_read) pb0_rise = $realtime;
     always @(posedge sense[14]) if (timing_read) rd_rise = $realtime;
     always @(posedge sense[15]) if (timing_read) hdr_off_rise = $realtime;
+    always @(posedge sense[16]) if (timing_read) pg0_rise = $realtime;
 
     // Word 0 (row 0) is written 00, words 30 (row 15) and 2 (row 1) FF. Words 30 and 0 are read
     // on time, and the read of word 0, which moves all four address lines down, times the read
@@ -323,10 +325,13 @@ module sram_bench (
         timing_read = 1'b0;
         errors += wrong_bits(8'h00);
 
-        // The window is the enable's lead at the row gates less the longer of two line paths, a1
-        // to its predecode line and rd to the header's gate. An enable that never rose gives no
-        // window, and the late reads then count as wrong.
+        // The window is the enable's lead at the row gates less the longest of three line paths:
+        // a1 to its predecode line ahead of the gated stage, a3 to its pb line, which must be up
+        // when en_row has raised the pg line, and rd to the header's gate. An enable that never
+        // rose gives no window, and the late reads then count as wrong.
         line_path = pa0_rise - a1_fall;
+        if ((pb0_rise - a3_fall) - (pg0_rise - en_row_rise) > line_path)
+            line_path = (pb0_rise - a3_fall) - (pg0_rise - en_row_rise);
         if (hdr_off_rise - rd_rise > line_path)
             line_path = hdr_off_rise - rd_rise;
         window = (en_row_rise - wl_en_rise) - line_path;
@@ -355,6 +360,7 @@ module sram_bench (
         $display("enable_lead_ns = %0.3f", en_row_rise - wl_en_rise);
         $display("a1_path_ns = %0.3f", pa0_rise - a1_fall);
         $display("a3_path_ns = %0.3f", pb0_rise - a3_fall);
+        $display("pg_rise_ns = %0.3f", pg0_rise - en_row_rise);
         $display("rd_path_ns = %0.3f", hdr_off_rise - rd_rise);
     end
 `else

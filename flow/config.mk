@@ -30,12 +30,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
                          sky130_fd_sc_hd__edfxtp_* sky130_fd_sc_hd__edfxbp_*
 
 # READ WINDOW
-# wl_en at the macro pin to the decoder's gated enable, less the slower line path, from write_skew
-# on the extracted slice with the replica-timed read: at ff_hot the shorter of -20 and 85 C at
-# 1.95 V, 0.1248 ns in the sign-off run of commit 08dc598, rounded down. The SDC holds the slow
-# corner's, and flow/figures.tcl both. At ss_cold that run measured 0.503 ns; the lines are still
-# held to 0.469 ns, the window of the tree of commit 166be28, which is tighter.
-export READ_WINDOW_FAST_NS = 0.124
+# wl_en at the macro pin to the decoder's gated enable, less the longest line path that the
+# replica races, from late_address on the whole macro: at ff_hot the shorter of -20 and 85 C at
+# 1.95 V, 0.180 ns, rounded down. The SDC holds the slow corner's, and flow/figures.tcl both. At
+# ss_cold late_address measures 0.65 ns at 85 C and 0.75 ns at -20 C; the lines are still held to
+# 0.469 ns, an earlier and tighter window, so the SDC and the routed sequencer stay as they were.
+export READ_WINDOW_FAST_NS = 0.180
 export READ_WINDOW_SLOW_NS = 0.469
 
 # PORTS

@@ -8,16 +8,22 @@ xain3 a3 a3_n vdd_predecode vss inverter
 xain4 a4 a4_n vdd_predecode vss inverter
 
 * WL_EN DELAY
-* wl_en reaches the row gates six delay cells and a buffer behind the pin, so the header is off
+* wl_en reaches the row gates ten delay cells and a buffer behind the pin, so the header is off
 * and the legs are closed before any wordline rises, and a, col_sel, pre_n, rd and sae have that
-* long to settle. Four cells left a read window of 0.05 ns at ff, 1.95 V and -20 C.
+* long to settle. The longest line path that the replica races is a3 or a4 to its pb line, which
+* must be up when en_row raises the pg line. The six cells before it left that path no room, and
+* a3 and a4 late by the window of a1 and rd read wrong at ff and at ss_cold (Design failures).
 xend1 wl_en en_d1 vdd_enable vss delay_cell
 xend2 en_d1 en_d2 vdd_enable vss delay_cell
 xend3 en_d2 en_d3 vdd_enable vss delay_cell
 xend4 en_d3 en_d4 vdd_enable vss delay_cell
 xend5 en_d4 en_d5 vdd_enable vss delay_cell
 xend6 en_d5 en_d6 vdd_enable vss delay_cell
-xenb en_d6 en_row vdd_enable vss buffer
+xend7 en_d6 en_d7 vdd_enable vss delay_cell
+xend8 en_d7 en_d8 vdd_enable vss delay_cell
+xend9 en_d8 en_d9 vdd_enable vss delay_cell
+xend10 en_d9 en_d10 vdd_enable vss delay_cell
+xenb en_d10 en_row vdd_enable vss buffer
 
 * PREDECODER A1 A2, GATED BY WL_EN
 xpan0 a1_n a2_n pa_n0 vdd_predecode vss nand2
@@ -43,7 +49,10 @@ cpg3 pg3 vss 8f $ predecode line, 40 um
 
 * PREDECODER A3 A4, CLOSED BY TRIP
 * trip pulls every pb line low once the replica bitline has fallen to the detector's threshold,
-* which closes the selected row two gates later. The lines stay low until precharge restores rbl.
+* which closes the selected row two gates later. The lines stay low until precharge restores rbl,
+* and the selected one then rises with a3 and a4 alone, not with en_row, so it must be up before
+* en_row raises the pg line. Gating it by en_row as well put a nor2's rise in every read and cost
+* read energy (Design failures).
 xpbn0 a3_n a4_n pb_n0 vdd_predecode vss nand2
 xpb0 pb_n0 trip pb0 vdd_predecode vss nor2
 cpb0 pb0 vss 8f $ predecode line, 40 um
@@ -117,7 +126,7 @@ cdone done vss 10f $ across to control, 50 um
 * wordline is down, so the header never turns on under a raised wordline. rd reaches it through an
 * inverter and the strong input of a row gate cell, because its path to the header's gate bounds
 * the read window.
-xhd1 en_d6 hold_d1 vdd_enable vss delay_cell
+xhd1 en_d10 hold_d1 vdd_enable vss delay_cell
 xhd2 hold_d1 hold_d2 vdd_enable vss delay_cell
 xhd3 hold_d2 hold_d3 vdd_enable vss delay_cell
 xhd4 hold_d3 hold_d4 vdd_enable vss delay_cell

@@ -14,10 +14,10 @@ arolow-sram late address: reads that move a3 and a4, with those lines late at th
 * lead less the longest of three paths: from a1 to pa0, from a3 to pb0 less the rise of pg0 after
 * en_row, and from rd to the header's gate.
 .model at_half adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-aseq [pg0_d hdr_off_d rd_pin_d pb0_d a3_pin_d pa0_d a1_pin_d en_row_d wl_en_pin_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
+aseq [pg0_d pb0_d a3_pin_d hdr_off_d rd_pin_d pa0_d a1_pin_d en_row_d wl_en_pin_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [pre_n_d wl_en_d rd_d sae_d wr_en_d col_sel1_d col_sel0_d a4_d a3_d a2_d a1_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] sequencer
-aedge [xdut.xrows.pg0 xdut.xrows.xud.hdr_off rd xdut.xrows.pb0 a3 xdut.xrows.pa0 a1 xdut.xrows.en_row wl_en]
-+ [pg0_d hdr_off_d rd_pin_d pb0_d a3_pin_d pa0_d a1_pin_d en_row_d wl_en_pin_d] at_half
+aedge [xdut.xrows.pg0 xdut.xrows.pb0 a3 xdut.xrows.xud.hdr_off rd xdut.xrows.pa0 a1 xdut.xrows.en_row wl_en]
++ [pg0_d pb0_d a3_pin_d hdr_off_d rd_pin_d pa0_d a1_pin_d en_row_d wl_en_pin_d] at_half
 
 * SUPPLY
 vdd vdd 0 {vdd}

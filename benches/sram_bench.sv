@@ -11,7 +11,7 @@ module sram_bench (
 `ifdef SKEW
     input  logic [13:0] sense,         // {hdr_off, rd at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
 `elsif ROWS
-    input  logic [16:0] sense,         // {pg0, hdr_off, rd at the pin, pb0, a3 at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
+    input  logic [16:0] sense,         // {pg0, pb0, a3 at the pin, hdr_off, rd at the pin, pa0, a1 at the pin, en_row, wl_en at the pin, q}, at 50% of VDD
 `else
     input  logic [7:0]  q,
 `endif
@@ -80,6 +80,25 @@ module sram_bench (
             if (dout[i] !== expected[i]) wrong++;
         return wrong;
     endfunction
+
+    // READ WINDOW EDGES
+    // The edges of the on-time read that times the read window, at 50% of VDD.
+    logic timing_read = 1'b0;
+    real  wl_en_rise = 0.0;
+    real  en_row_rise = 0.0;
+    real  a1_fall = 0.0;
+    real  pa0_rise = 0.0;
+    real  rd_rise = 0.0;
+    real  hdr_off_rise = 0.0;
+    real  line_path;
+    real  window;
+
+    always @(posedge sense[8]) if (timing_read) wl_en_rise = $realtime;
+    always @(posedge sense[9]) if (timing_read) en_row_rise = $realtime;
+    always @(negedge sense[10]) if (timing_read) a1_fall = $realtime;
+    always @(posedge sense[11]) if (timing_read) pa0_rise = $realtime;
+    always @(posedge sense[12]) if (timing_read) rd_rise = $realtime;
+    always @(posedge sense[13]) if (timing_read) hdr_off_rise = $realtime;
 `else
     assign pins = {pre_n, wl_en, rd, sae, wr_en, col_sel, a, d};
 `endif
@@ -115,6 +134,18 @@ module sram_bench (
     for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : change_times
         always @(q[bit_index]) last_change[bit_index] = $realtime;
     end
+
+    // Called at time 0: holds reset over RESET_EDGES rising edges with no request, and returns just
+    // after the falling edge that follows, where the first access starts.
+    task automatic release_reset();
+        cs = 1'b0;
+        we = 1'b0;
+        addr = '0;
+        din = '0;
+        repeat (RESET_EDGES) @(posedge clk4);
+        @(negedge clk4);
+        rst_n = 1'b1;
+    endtask
 
     // Called just after a falling edge, so the request is taken at the next rising edge (E0)
     // and the call returns at the falling edge before the next access's E0.
@@ -161,13 +192,7 @@ module sram_bench (
     // A 1 written and read back, then a 0, all in word 0, with reads at E0 = 42.5 ns and 82.5 ns.
     // Then a reset in mid-read at 107.3 ns and one in mid-write at 127.3 ns.
     initial begin
-        cs = 1'b0;
-        we = 1'b0;
-        addr = '0;
-        din = '0;
-        repeat (RESET_EDGES) @(posedge clk4);
-        @(negedge clk4);
-        rst_n = 1'b1;
+        release_reset();
         access(1'b1, 5'd0, 8'hff);
         access(1'b0, 5'd0, '0);
         access(1'b1, 5'd0, 8'h00);
@@ -183,22 +208,6 @@ module sram_bench (
 
     int   errors = 0;
     int   late_errors = 0;
-    logic timing_read = 1'b0;
-    real  wl_en_rise = 0.0;
-    real  en_row_rise = 0.0;
-    real  a1_fall = 0.0;
-    real  pa0_rise = 0.0;
-    real  rd_rise = 0.0;
-    real  hdr_off_rise = 0.0;
-    real  line_path;
-    real  window;
-
-    always @(posedge sense[8]) if (timing_read) wl_en_rise = $realtime;
-    always @(posedge sense[9]) if (timing_read) en_row_rise = $realtime;
-    always @(negedge sense[10]) if (timing_read) a1_fall = $realtime;
-    always @(posedge sense[11]) if (timing_read) pa0_rise = $realtime;
-    always @(posedge sense[12]) if (timing_read) rd_rise = $realtime;
-    always @(posedge sense[13]) if (timing_read) hdr_off_rise = $realtime;
 
     // Word 0 is written 00 and words 3 and 2 (row 1) FF, then word 1 FF with col_sel0, a and d
     // late. The write of word 2 leaves column 0 selected and d at FF, so while col_sel0 is late
@@ -207,13 +216,7 @@ module sram_bench (
     // each with one line of the word 0 read late by the window (a, col_sel, pre_n, rd, sae).
     // E0 of access n is at 22.5 + 20 n ns.
     initial begin
-        cs = 1'b0;
-        we = 1'b0;
-        addr = '0;
-        din = '0;
-        repeat (RESET_EDGES) @(posedge clk4);
-        @(negedge clk4);
-        rst_n = 1'b1;
+        release_reset();
 
         access(1'b1, 5'd0, 8'h00);
         access(1'b1, 5'd3, 8'hff);
@@ -276,27 +279,12 @@ module sram_bench (
     end
 `elsif ROWS
     int   errors = 0;
-    logic timing_read = 1'b0;
-    real  wl_en_rise = 0.0;
-    real  en_row_rise = 0.0;
-    real  a1_fall = 0.0;
-    real  pa0_rise = 0.0;
     real  a3_fall = 0.0;
     real  pb0_rise = 0.0;
     real  pg0_rise = 0.0;
-    real  rd_rise = 0.0;
-    real  hdr_off_rise = 0.0;
-    real  line_path;
-    real  window;
 
-    always @(posedge sense[8]) if (timing_read) wl_en_rise = $realtime;
-    always @(posedge sense[9]) if (timing_read) en_row_rise = $realtime;
-    always @(negedge sense[10]) if (timing_read) a1_fall = $realtime;
-    always @(posedge sense[11]) if (timing_read) pa0_rise = $realtime;
-    always @(negedge sense[12]) if (timing_read) a3_fall = $realtime;
-    always @(posedge sense[13]) if (timing_read) pb0_rise = $realtime;
-    always @(posedge sense[14]) if (timing_read) rd_rise = $realtime;
-    always @(posedge sense[15]) if (timing_read) hdr_off_rise = $realtime;
+    always @(negedge sense[14]) if (timing_read) a3_fall = $realtime;
+    always @(posedge sense[15]) if (timing_read) pb0_rise = $realtime;
     always @(posedge sense[16]) if (timing_read) pg0_rise = $realtime;
 
     // Word 0 (row 0) is written 00, words 30 (row 15) and 2 (row 1) FF. Words 30 and 0 are read
@@ -305,13 +293,7 @@ module sram_bench (
     // late by that window: up after a write and after a read, down after a read.
     // E0 of access n is at 22.5 + 20 n ns.
     initial begin
-        cs = 1'b0;
-        we = 1'b0;
-        addr = '0;
-        din = '0;
-        repeat (RESET_EDGES) @(posedge clk4);
-        @(negedge clk4);
-        rst_n = 1'b1;
+        release_reset();
 
         access(1'b1, 5'd0, 8'h00);
         access(1'b1, 5'd30, 8'hff);

@@ -28,9 +28,10 @@ named beside them.
      - one access every four clk4 edges (50 MHz at a 200 MHz clk4); at 400 MHz the sequencer's
        flops leave no room for the gate on every request path at the slow Liberty corner
    * - Read access, E0 to q
-     - 5.15 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
+     - 5.47 ns worst (ss_cold, -20 C, 1.4 V), limit 6 ns
    * - Read energy
-     - 2.96 pJ at code 011, 3.00 pJ at code 000 (tt, 1.8 V, 27 C), against a limit of 3 pJ
+     - 2.99 pJ at code 011, 3.00 pJ at code 000 (tt, 1.8 V, 27 C), against a limit of 3 pJ; the
+       mean of 32 reads of consecutive words (Read energy)
    * - Array standby leakage
      - 86.6 nA (ff_hot, 1.95 V, 85 C); the row decoder adds 14.6 uA
    * - Default underdrive code
@@ -57,7 +58,7 @@ is set by the chip's configuration.
      - bitline precharge and equalise, on while low
    * - wl_en
      - in
-     - row enable, delayed by six delay cells and a buffer in the decoder
+     - row enable, delayed by ten delay cells and a buffer in the decoder
    * - rd
      - in
      - read; with a code other than 000 it turns the wordline rail's header off
@@ -81,7 +82,8 @@ is set by the chip's configuration.
      - underdrive code, static, 011 by default
    * - q0 to q7
      - out
-     - sense amplifier outputs, high while sae is low
+     - sense amplifier outputs: in a read, valid from the latch's firing to E3; in a write they
+       follow the data lines, and so the data written
 
 sram_seq (rtl/sram_seq.sv) drives every input of sram_core except code[2:0].
 
@@ -164,7 +166,7 @@ to scale.
 
 A read wordline is closed by the replica column once its bitline has tripped the detector, 0.22 ns
 after it opens at tt and 0.55 ns at ss_cold, -20 C and 1.4 V (slice_read, sign-off run of commit
-08dc598), so it does not follow wl_en down, and the sense amplifiers fire once
+c8b6e99), so it does not follow wl_en down, and the sense amplifiers fire once
 the row has closed, while sae is high. A write keeps the whole wl_en window. The timing that the
 chip must hold is:
 
@@ -175,17 +177,20 @@ chip must hold is:
    * - Requirement
      - Value
    * - a, col_sel, pre_n, rd and sae settled after wl_en at the macro pins (read window)
-     - within 0.124 ns (ff_hot, 1.95 V, 85 C: 0.1248 ns in write_skew, sign-off run of commit
-       08dc598)
+     - within 0.180 ns (ff_hot, 1.95 V, -20 C: 0.180 ns in late_address, sign-off run of commit
+       c8b6e99)
    * - q valid after E0 (read access)
      - within 6 ns, captured at E3, 15 ns after E0
    * - rst_n low
      - at least two rising edges of clk4
 
 The read window is the time from wl_en at the pin to the decoder's gated row enable, less the
-slower of the two line paths, a1 to its predecode line and rd to the header's gate, all at 50% of
-VDD. It is 0.129 ns at ff_hot and -20 C, and 0.503 ns at ss_cold (write_skew, sign-off run of
-commit 08dc598).
+longest line path that the replica column races, all at 50% of VDD: a1 to its predecode line, rd
+to the header's gate, and a3 to its pb line less the pg line's rise after the enable. The pb lines
+follow a3 and a4, not the enable, so each must be up when the enable opens the row; that path is
+the longest at every corner run. The window is 0.182 ns at ff_hot and 85 C, 0.750 ns at ss_cold
+and -20 C and 0.650 ns at 85 C (late_address, whole macro, sign-off run of commit c8b6e99). In the
+same bench a3 and a4 late by it read no bit wrong at those corners.
 
 Operating conditions
 --------------------
@@ -210,13 +215,12 @@ columns as loads. Schematic rows use schematics with estimated wire loads.
 Results
 -------
 
-Every figure comes from one run of .ci/run on a clean clone of commit 08dc598: `signoff run
+Every figure comes from one run of .ci/run on a clean clone of commit c8b6e99: `signoff run
 signoff/sram.toml` and, for slice_split, `signoff run signoff/slice.toml` (SIGNOFF PASS). The
-verdict of sram.toml was SIGNOFF FAIL, on the pending underdrive_level_011 and because
-read_energy, which that run met, was still listed in signoff/pending; the row is off the list
-since. The plots below marked as sign-off plots are drawn from the same run's folder. The sign-off
-report marks every transistor row "on the schematic". The Netlist column here gives the netlist
-that each bench simulates.
+verdict of sram.toml was SIGNOFF OPEN, on the pending underdrive_level_011 alone. The plots below
+marked as sign-off plots are drawn from the same run's folder. The sign-off report marks every
+transistor row "on the schematic". The Netlist column here gives the netlist that each bench
+simulates.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +240,7 @@ that each bench simulates.
      - tt, 1.8 V
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - pattern_corners
      - 0 bit errors
@@ -244,7 +248,7 @@ that each bench simulates.
      - five corners at 1.4 V
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - pattern_low_supply (stretch)
      - 0 bit errors
@@ -252,15 +256,15 @@ that each bench simulates.
      - sf_cold and fs_hot at 1.3 V
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - read_access
-     - 5.15 ns
+     - 5.47 ns
      - at most 6 ns
      - ss_cold, -20 C, 1.4 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - bitline_split
      - 264 mV
@@ -268,7 +272,7 @@ that each bench simulates.
      - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - sa_offset_sigma (stretch)
      - 10.2 mV
@@ -276,15 +280,15 @@ that each bench simulates.
      - ss_cold, inputs at each corner's common mode
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - split over offset sigma (goal)
-     - 26.0
+     - 25.9
      - at least 6
      - worst split over worst sigma
      - 30
      - extracted over schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - read_snm
      - 358 mV
@@ -292,7 +296,7 @@ that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - snm_gain
      - 50.2 mV
@@ -300,7 +304,7 @@ that each bench simulates.
      - sf_cold, -20 C, 1.4 V, mean
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - write_margin
      - 285 mV
@@ -308,15 +312,15 @@ that each bench simulates.
      - fs_hot, -20 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - read_energy
-     - 2.96 pJ
+     - 2.99 pJ
      - at most 3 pJ
-     - tt, 1.8 V, 27 C
+     - tt, 1.8 V, 27 C, mean of 32 reads of consecutive words
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - standby_leakage (stretch)
      - 86.6 nA
@@ -324,7 +328,7 @@ that each bench simulates.
      - ff_hot, 1.95 V, 85 C
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - half_select (own)
      - 285 mV
@@ -332,7 +336,7 @@ that each bench simulates.
      - sf_cold, 85 C, 1.4 V, worst sample
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - half_select_tail (own goal)
      - 250 mV
@@ -340,7 +344,7 @@ that each bench simulates.
      - mean less 4.5 sigma
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - unique_errors (own)
      - 0 bit errors
@@ -348,23 +352,23 @@ that each bench simulates.
      - tt
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - code_split (own)
-     - 260 mV
+     - 256 mV
      - at least 72 mV
      - code 111, fs_hot, 1.4 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - code_access (own)
-     - 5.47 ns
+     - 5.78 ns
      - at most 6 ns
      - code 111, ss_cold, 1.4 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - split_hot_cold (own)
      - 264 mV
@@ -372,15 +376,15 @@ that each bench simulates.
      - fs_hot, 85 C, 1.4 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - weak_pass_split (own)
-     - 272 mV
+     - 267 mV
      - at least 72 mV
      - ss_cold, pass gate 3 sigma weak
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - reset_overlap (own)
      - 0.0016 VDD
@@ -388,7 +392,7 @@ that each bench simulates.
      - ff_hot
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - underdrive_level_011 (own)
      - 0.787 to 0.831 VDD
@@ -396,7 +400,7 @@ that each bench simulates.
      - ff_hot low, sf_cold high
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - missed, out of reach
    * - underdrive_monotonic (own)
      - 1
@@ -404,7 +408,7 @@ that each bench simulates.
      - five corners
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - wordline_rise (own)
      - 0.150 ns
@@ -412,7 +416,7 @@ that each bench simulates.
      - code 011, sf_cold
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - wordline_rise_111 (own)
      - 0.228 ns
@@ -420,7 +424,7 @@ that each bench simulates.
      - code 111, sf_cold
      - nominal
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - write_skew (own)
      - 0 bit errors
@@ -428,7 +432,7 @@ that each bench simulates.
      - five corners
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - late_read_errors (own)
      - 0 bit errors
@@ -436,15 +440,23 @@ that each bench simulates.
      - ff_hot, 1.95 V, -20 and 85 C
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - late_read_split and late_read_split_high (own)
-     - 0.964 to 1.004 of on time
+     - 0.951 to 1.005 of on time
      - 0.9 to 1.1
      - ff_hot, 1.95 V
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
+     - met
+   * - late_address_errors (own)
+     - 0 bit errors
+     - 0
+     - ss_cold and ff_hot, -20 and 85 C, whole macro, a3 and a4 late by the read window
+     - nominal
+     - schematic
+     - c8b6e99
      - met
    * - write_margin_fast_cold (own)
      - 755 mV
@@ -452,7 +464,7 @@ that each bench simulates.
      - ff, -20 C, 1.95 V, worst sample
      - 30
      - schematic
-     - 08dc598
+     - c8b6e99
      - met
    * - slice_split (slice.toml, own)
      - 255 mV
@@ -460,15 +472,15 @@ that each bench simulates.
      - ss_cold, the drawn slice alone
      - nominal
      - extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - model_agreement
-     - 0.48%
+     - 0.54%
      - at most 15%
-     - fs_hot (0.05 to 0.36% elsewhere)
+     - fs_hot (0.003 to 0.46% elsewhere)
      - nominal
      - model against extracted
-     - 08dc598
+     - c8b6e99
      - met
    * - sequencer_bench
      - 0 failures
@@ -476,7 +488,7 @@ that each bench simulates.
      - untimed model, Icarus
      - none
      - RTL
-     - 08dc598
+     - c8b6e99
      - met
    * - sequencer_reset
      - 0 unknown outputs
@@ -484,7 +496,7 @@ that each bench simulates.
      - Icarus
      - none
      - RTL
-     - 08dc598
+     - c8b6e99
      - met
    * - flow_setup_slack
      - +0.060 ns
@@ -492,7 +504,7 @@ that each bench simulates.
      - slow Liberty corner, 5% derate
      - none
      - routed
-     - 08dc598
+     - c8b6e99
      - met
    * - flow_hold_slack
      - +0.089 ns
@@ -500,7 +512,7 @@ that each bench simulates.
      - fast Liberty corner, 5% derate
      - none
      - routed
-     - 08dc598
+     - c8b6e99
      - met
    * - flow_violations
      - 0
@@ -508,7 +520,7 @@ that each bench simulates.
      - routed sequencer
      - none
      - routed
-     - 08dc598
+     - c8b6e99
      - met
    * - launch_delay (own)
      - 1.642 ns
@@ -516,7 +528,7 @@ that each bench simulates.
      - slowest clock to output, slow Liberty corner, 5% derate
      - none
      - routed
-     - 08dc598
+     - c8b6e99
      - met
 
 The open items and their reasons are in signoff/pending. The code-011 level, out of its band by
@@ -525,18 +537,18 @@ up to 0.011 VDD at sf_cold, is the one miss that bears on a user of the macro.
 .. figure:: datasheet_access.png
 
    Read access by corner (slice_read, extracted slice, code 011), at each corner's own supply and
-   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit 08dc598.
+   temperature and at 1.4 V at -20 and 85 C. Sign-off run of commit c8b6e99.
 
 .. figure:: datasheet_margins.png
 
    Worst read SNM at code 011 and worst write margin against supply, five mismatch samples a point.
-   make datasheet-sweeps on commit 08dc598 at tt, sf_cold and fs_hot, not a sign-off run.
+   make datasheet-sweeps on commit c8b6e99 at tt, sf_cold and fs_hot, not a sign-off run.
 
 Both margins rise with the supply at every corner swept, so the 1.4 V rows bound them. The gain of
 code 011 over code 000 does not. At sf_cold and -20 C its mean over the same five samples is
 49.0 mV at 1.4 V and 35.5, 35.7 and 38.5 mV at 1.6, 1.8 and 1.95 V, while tt and fs_hot keep 83 to
 110 mV. snm_gain judges the gain at 1.4 V alone (50.2 mV over 30 samples in the sign-off run of
-commit 08dc598), so no row bounds it at the higher supplies. The sweep did not run ss_cold or
+commit c8b6e99), so no row bounds it at the higher supplies. The sweep did not run ss_cold or
 ff_hot.
 
 Underdrive codes
@@ -545,20 +557,20 @@ Underdrive codes
 The code selects which of the three binary-weighted capacitors share the wordline rail's charge.
 Each step lowers the level by 0.009 to 0.017 VDD. The step from 000 to 001 is 0.084 to 0.144 VDD,
 because code 000 keeps the rail on the supply. The level is read as the driver turns off, so code
-000 reads 0.911 to 0.973 VDD (underdrive, sign-off run of commit 08dc598).
+000 reads 0.911 to 0.973 VDD (underdrive, sign-off run of commit c8b6e99).
 
 .. figure:: datasheet_wordline.png
 
    Wordline level over VDD against code at each corner's own supply and temperature (underdrive).
-   The band is the underdrive_level_011 limit. Sign-off run of commit 08dc598.
+   The band is the underdrive_level_011 limit. Sign-off run of commit c8b6e99.
 
 What each code costs and gains is below. The wordline level is from underdrive at tt, 1.8 V, with
-the range over the five corners (sign-off run of commit 08dc598). The read SNM is the mean of five
-mismatch samples at 1.4 V from read_snm (make datasheet-sweeps on commit 08dc598). Its rail feeds
+the range over the five corners (sign-off run of commit c8b6e99). The read SNM is the mean of five
+mismatch samples at 1.4 V from read_snm (make datasheet-sweeps on commit c8b6e99). Its rail feeds
 no replica wordline, so its wordline sits a little above the underdrive bench's (0.840 against
 0.823 VDD at ss, 1.4 V and -20 C on an earlier design, Runs at the crossings). The gain is over
 code 000 in the same samples. Read energy was run at codes 011 and 000 alone (read_energy, tt, 1.8
-V, 27 C, sign-off run of commit 08dc598), and the other codes were not run.
+V, 27 C, sign-off run of commit c8b6e99), and the other codes were not run.
 
 .. list-table::
    :header-rows: 1
@@ -603,7 +615,7 @@ V, 27 C, sign-off run of commit 08dc598), and the other codes were not run.
      - 88 / 91
      - 49 / 74
      - 100 / 102
-     - 2.96 pJ
+     - 2.99 pJ
    * - 100
      - 0.795
      - 0.775 to 0.821
@@ -637,22 +649,25 @@ V, 27 C, sign-off run of commit 08dc598), and the other codes were not run.
      - 116 / 128
      - not run
 
-SNM and gain are given at -20 / 85 C. Code 011 reads at 2.96 pJ against 3.00 pJ at code 000, so
+SNM and gain are given at -20 / 85 C. Code 011 reads at 2.99 pJ against 3.00 pJ at code 000, so
 the underdrive costs no read energy at tt, and it gains 88 to 102 mV of mean read SNM at tt and
 fs_hot, but 49 mV at sf_cold and -20 C. We have not traced why the gain is smallest at that
-corner. The lower wordline also slows the read: code_split is worst at code 111 (260 mV at
-fs_hot, 1.4 V) and code_access at code 111 (5.47 ns at ss_cold, 1.4 V).
+corner. The lower wordline also slows the read: code_split is worst at code 111 (256 mV at
+fs_hot, 1.4 V) and code_access at code 111 (5.78 ns at ss_cold, 1.4 V).
 
 .. figure:: datasheet_snm_code.png
 
    Mean read SNM against code at 1.4 V, five mismatch samples a point. make datasheet-sweeps on
-   commit 08dc598 at tt, sf_cold and fs_hot, not a sign-off run.
+   commit c8b6e99 at tt, sf_cold and fs_hot, not a sign-off run.
 
 Read energy
 -----------
 
 Each block has its own supply in read_energy, and each part of the decoder its own, at tt, 1.8 V
-and 27 C (sign-off run of commit 08dc598). The targets are the plan's.
+and 27 C (sign-off run of commit c8b6e99). The targets are the plan's. Each figure is the mean of
+32 reads of consecutive words, 0 to 31, each counted from its E0 to the next read's E0. In that
+sequence every second read keeps the row of the read before it, and a read that changes more
+address lines takes more, so random or worst-case addresses cost more a read than these figures.
 
 .. list-table::
    :header-rows: 1
@@ -665,45 +680,45 @@ and 27 C (sign-off run of commit 08dc598). The targets are the plan's.
      - 0.57 pJ
      - 0.55 pJ
    * - Decoder, underdrive and replica timing
-     - 1.24 pJ
+     - 1.26 pJ
      - 1.0 pJ
    * - of which predecode
-     - 0.18 pJ
+     - 0.19 pJ
      -
    * - of which gated predecode and row enable
-     - 0.34 pJ
+     - 0.37 pJ
      -
    * - of which row gates
      - 0.10 pJ
      -
    * - of which replica timing
-     - 0.29 pJ
+     - 0.28 pJ
      -
    * - of which underdrive
      - 0.32 pJ
      -
    * - Array and replica column
-     - 0.66 pJ
+     - 0.67 pJ
      - 0.5 pJ
    * - Bit slices
      - 0.49 pJ
      - 0.5 pJ
    * - Total at code 011
-     - 2.96 pJ
+     - 2.99 pJ
      - 2.55 pJ (limit 3 pJ)
    * - Total at code 000
      - 3.00 pJ
      -
 
-The replica column closes the read wordline 0.22 ns after it opens at tt, and the bitline falls
-0.72 V by then (slice_read, same run). The read meets its limit by 0.04 pJ. The decoder and the
-array stay above their targets, and Design failures (Read energy over the limit) gives the nine
-attempts behind the figure.
+The replica column closes the read wordline 0.22 ns after it opens at tt, and the bitline falls 0.72
+V by then (slice_read, same run). The read meets its limit by 0.007 pJ. The decoder and the array
+stay above their targets, and Design failures (Read energy over the limit) gives the nine attempts
+behind the figure.
 
 .. figure:: datasheet_energy.png
 
    Read energy by block and the totals at codes 011 and 000 (read_energy, tt, 1.8 V, 27 C).
-   Sign-off run of commit 08dc598.
+   Sign-off run of commit c8b6e99.
 
 Layout
 ------

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 through it by hand and reported faults with their failing case. The table keeps each finding, its
 fix and the test or run that covers it. A second set of cases (S1 to S4) came later from reading
 the plan and the specification, with nothing simulated. R10 to R13 come from a review of the
-change that added the read pulse, the delay cells and the write launched at E1, and R14 to R17
-from a review of the read timed by a replica column with the sequencer at 200 MHz.
+change that added the read pulse, the delay cells and the write launched at E1, R14 to R17
+from a review of the read timed by a replica column with the sequencer at 200 MHz, and R18 from a
+read with a3 and a4 late.
 
 .. list-table::
    :header-rows: 1
@@ -97,16 +98,17 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
        with a short pulse a late line costs much of the split. The window was measured at ff_hot
        alone, and no read bench was ever late.
      - serious
-     - The read window is en_row's lead over wl_en at the pin, less the longer of two line paths
-       (a1 to its predecode line, rd to the header's gate). It is measured at ff and 1.95 V, at -20
-       and 85 C, and the flow must hold every one of those lines within it.
-     - write_skew reads word 0 after opposite data in another row, on time and with each of a,
-       col_sel, pre_n and rd late by the window (rows late_read_errors, late_read_split,
-       late_read_split_high). At ff_hot and 1.95 V the window is 0.129 ns at -20 C and 0.125 ns at
-       85 C, no bit is wrong, and the late splits lie within 0.964 to 1.004 of the on-time split
-       on the extracted slice (sign-off run of commit 08dc598). Taken from
-       wl_en to en_row alone, the window left a late address 0.59 of the split. The flow's
-       constraint is open item arrival_windows.
+     - The read window is en_row's lead over wl_en at the pin, less the longest line path that the
+       replica races: a1 to its predecode line, rd to the header's gate, and a3 to its pb line
+       less the pg line's rise (R18). It is measured at ff and 1.95 V and at ss_cold, at -20 and
+       85 C, and the flow holds every one of those lines within it.
+     - late_address measures the window on the whole macro: 0.180 ns at ff_hot and -20 C, 0.182 ns
+       at 85 C (sign-off run of commit c8b6e99). write_skew reads word 0 after opposite data in
+       another row, on time and with each of a, col_sel, pre_n, rd and sae late by the window of a1
+       and rd, 0.212 to 0.231 ns there (rows late_read_errors, late_read_split,
+       late_read_split_high): no bit is wrong, and the late splits lie within 0.951 to 1.005 of the
+       on-time split on the extracted slice, same run. Taken from wl_en to en_row alone, the window
+       left a late address 0.59 of the split.
    * - R11
      - A pulse set at sf_cold alone leaves the hot and the 3-sigma-weak cases short of split.
      - moderate
@@ -115,8 +117,8 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
      - slice_read at 1.4 V, -20 and 85 C, every corner, on the extracted slice (row
        split_hot_cold, at least 240 mV): 264 mV at worst (fs_hot, 85 C). weak_pass, a read
        whose pass gate is 3 sigma weak on the schematic column (row weak_pass_split, at least
-       72 mV): 272 mV at ss_cold and 295 mV at sf_cold. Code 111 on the extracted slice (row
-       code_split): 260 mV at fs_hot. Sign-off run of commit 08dc598. The row now closes from the
+       72 mV): 267 mV at ss_cold and 295 mV at sf_cold. Code 111 on the extracted slice (row
+       code_split): 256 mV at fs_hot. Sign-off run of commit c8b6e99. The row now closes from the
        replica column, which tracks the cell in the same way.
    * - R12
      - The bit-slice target of 0.3 pJ lies below the latches' own energy.
@@ -124,9 +126,9 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
      - Targets of 0.28 pJ for the array, 0.45 pJ for the bit slices, 0.6 pJ for the control
        buffers and 0.65 pJ for the decoder and underdrive, 2.0 pJ in all.
      - read_energy prints each block's energy from its own supply. At tt, 1.8 V and 27 C it read
-       0.57, 1.24, 0.66 and 0.49 pJ (control, decoder with underdrive and replica timing, array
-       with replica column, bit slices), 2.96 pJ in all, and 3.00 pJ at code 000 (sign-off run of
-       commit 08dc598). The targets were revised by R16. The row is met after nine attempts
+       0.57, 1.26, 0.67 and 0.49 pJ (control, decoder with underdrive and replica timing, array
+       with replica column, bit slices), 2.99 pJ in all, and 3.00 pJ at code 000 (sign-off run of
+       commit c8b6e99). The targets were revised by R16. The row is met after nine attempts
        (Design failures, Read energy over the limit).
    * - R13
      - Eight pattern runs and the mismatch benches hold CI near an hour, against an aim of 30
@@ -156,7 +158,7 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
        takes t_line from the same figure.
      - The flow prints clock_to_output_ns, from each launching flop's clock pin to its loaded
        macro pin at the slow Liberty corner with the 5% derate, and the row launch_delay holds it
-       at or under 1.7 ns: 1.642 ns in the sign-off run of commit 08dc598. read_access,
+       at or under 1.7 ns: 1.642 ns in the sign-off run of commit c8b6e99. read_access,
        code_access and model_agreement run with the 1.7 ns launch.
    * - R16
      - The energy plan assumed rbl stopping at half the supply and left out rwl's path and done's
@@ -166,9 +168,9 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
        two gates from the drivers, and rwl carries only the replica cells.
      - read_energy prints each block from its own supply and each part of the decoder from its
        own (predecode, gated predecode and row enable, row gates, replica timing, underdrive),
-       with the total at code 000 beside code 011: 0.18, 0.34, 0.10, 0.29 and 0.32 pJ, 1.24 pJ
-       against the decoder's 1.0 pJ, and 2.96 pJ in all against 2.55 pJ (sign-off run of commit
-       08dc598).
+       with the total at code 000 beside code 011: 0.19, 0.37, 0.10, 0.28 and 0.32 pJ, 1.26 pJ
+       against the decoder's 1.0 pJ, and 2.99 pJ in all against 2.55 pJ (sign-off run of commit
+       c8b6e99).
    * - R17
      - At tt the cell's slope times the delay from done to the latch tail adds 0.36 to 0.56 V of
        split that the replica does not track, and drops the latch inputs' common mode where the
@@ -179,9 +181,14 @@ from a review of the read timed by a replica column with the sequencer at 200 MH
        is measured at every corner, and sa_offset centres its inputs at each corner's own.
      - slice_read prints split_mv, cm_drop_mv, t_sae_ns and wl_on_ns wherever it runs (every
        corner at 1.4 V, -20 and 85 C, and at each corner's own supply). sa_offset at each corner's
-       common mode, 30 samples. In the sign-off run of commit 08dc598 the tails fire 0.19 ns after
-       done at tt and 0.46 ns at ss_cold, the common mode sits 75 to 194 mV below VDD, the offset
-       sigma is 9.5 to 10.2 mV, and the smallest split over the largest sigma is 26.0.
+       common mode, 30 samples. In the sign-off run of commit c8b6e99 the tails fire 0.19 ns after
+       done at tt and 0.45 ns at ss_cold, the common mode sits 75 to 194 mV below VDD, the offset
+       sigma is 9.5 to 10.2 mV, and the smallest split over the largest sigma is 25.9.
+   * - R18
+     - a3 and a4 late by the stated window lost reads; the window omitted their pb lines.
+     - serious
+     - Ten delay cells on wl_en, not six; the window counts a3 to its pb line.
+     - late_address, ss_cold and ff_hot, -20 and 85 C.
    * - S1
      - A worst-of-30 full-swing SNM just above zero still leaves 4 to 5 cells of each macro below
        zero, and each can flip when its neighbour word is written.

@@ -171,8 +171,10 @@ Two changes were tried on scratch trees and dropped:
   a scratch tree from commit 3daf0d0). Matching rwl's stage to the real line's load would have
   cost back most of the saving.
 
-In the sign-off run of commit 08dc598 the read takes 2.96 pJ at code 011 and 3.00 pJ at code
-000, and the row is met:
+In the sign-off run of commit 08dc598 the read took 2.96 pJ at code 011 and 3.00 pJ at code
+000, and the row was met. The four delay cells that the read window took later (Read window left
+out a3 and a4) raised it to 2.99 pJ in the sign-off run of commit c8b6e99. The figures of the
+08dc598 run by block:
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +246,41 @@ four delay cells on wl_en, write_skew measured a read window of 0.047 ns at ff_h
 sequencer's read lines trail wl_en at the fast Liberty corner. rd now reaches rd_hold through an
 inverter and the strong input of a row gate cell, and wl_en passes six delay cells, which opened
 the window to 0.12 ns at ff, 1.95 V and -20 C in a scratch run of slice_read.
+
+Read window left out a3 and a4
+------------------------------
+
+The read window counted two line paths, a1 to its predecode line and rd to the header's gate, and
+the datasheet and the flow held a, col_sel, pre_n, rd and sae to it. The pb lines follow a3 and a4
+and are not gated by en_row, so each must be up when en_row raises the pg line and the replica row
+opens. Through the address inverter, a nand2 and nor2's series pull-up into its line and four row
+gates, a3 to pb0 took 0.311 ns at ff, 1.95 V and -20 C and 0.778 ns at ss_cold, against 0.115 and
+0.292 ns from a1 to pa0, and a pb line still rising as the replica ran left the selected row a
+short pulse or none. write_skew's late read moved only a1, so no bench had a pb line late.
+late_address reads words 30, 0, 30, 2 and 0 with a3 and a4 late by the window. On commit bbbf9f0
+(signoff sim) it read 24 bits wrong at ff, 1.95 V and -20 C (window 0.144 ns), 8 at 85 C
+(0.159 ns) and 8 at ss_cold and -20 C (0.486 ns), and wl0 peaked at 0.01 VDD in the late read of
+word 0.
+
+Tried and left out, each in signoff sim on a scratch tree:
+
+- The pb lines gated by en_row as well, a nand2 ahead of nor2 (pull-up 6 and 4 um). The row then
+  opens on nor2's rise into the heavy line, which the replica row, opening through light gates,
+  ran ahead of: 230 mV of split at fs, 85 C and 1.4 V against 240 mV, at 2.985 pJ.
+- The pg lines left to the address and the pb lines gated by en_row, with the replica's pb gate a
+  scaled copy driving the same share of a pb line's load. A half copy with three active cells
+  read 3.134 pJ and 5.76 ns at ss_cold; a quarter copy with four cells 2.993 pJ and 249 mV at
+  fs_hot, and with three cells 3.039 pJ and 280 mV. Once the replica tracked the gated rise, the
+  pulse at tt grew for a given split at fs_hot, and the read energy stayed at or over its limit.
+
+wl_en now passes ten delay cells before the enable buffer, not six, and nor2's input on the pb_n
+side (PA, at the supply end of the stack) is 6 um, not 3, with the input on trip unchanged, which
+takes a3 to pb0 to 0.274 ns at ff, -20 C. The window counts a3 to its pb line less the pg line's
+rise after en_row, and is 0.180 ns at ff, 1.95 V and -20 C, 0.182 ns at 85 C and 0.750 and
+0.650 ns at ss_cold, -20 and 85 C; late_address reads no bit wrong with a3 and a4 late by it
+(sign-off run of commit c8b6e99). The cells cost 0.32 ns of read access at ss_cold (5.47 ns),
+0.31 ns of code_access at code 111 (5.78 ns against 6 ns) and 0.02 pJ of read energy (2.99 pJ
+against 3 pJ).
 
 Split at fs and 85 C under split_hot_cold
 -----------------------------------------
@@ -343,7 +380,7 @@ The MOS legs account for about 0.01 VDD of the spread. The rest stays with linea
 it comes from what the underdrive does not size: the selected wordline's pass gates and the
 drivers' junctions on vwl. The row is out of reach (out_of_reach in signoff/sram.toml) and stays in
 signoff/pending with its figure from the sign-off run, 0.787 (ff_hot) to 0.831 VDD (sf_cold,
-commit 08dc598).
+commits 08dc598 and c8b6e99).
 
 Sense amplifier offset at the slice's common mode
 -------------------------------------------------
@@ -560,4 +597,7 @@ aim. Every transient ran shorter: the eight pattern runs took 667 to 769 s each 
 1020 s. A second run, on a clean clone of commit cdceb1f with the same circuits and the same
 figures, took 33.8 minutes (spec check 1888 s, faults 126 s), with 2 to 48% more CPU in the same
 benches (pattern 2%, code_sweep 48%), so the aim of 30 minutes is met on some runs and not on
-others (ci_wall_time in signoff/pending).
+others (ci_wall_time in signoff/pending). With late_address added (four whole-macro runs, 826 s)
+the run of commit c8b6e99 took 43.6 minutes (spec check 2434 s, faults 163 s), and every bench
+took 10 to 130% more CPU than in the run of commit 08dc598 (pattern 8492 against 5708 s), though
+only the decoder changed; the cause was not traced.

@@ -196,9 +196,9 @@ Each corner ran with its own output folder, `signoff sim signoff/sram.toml model
      - 237 s
 
 The design has changed since those runs (the underdrive sized for energy, three active replica
-cells in place of four, the unbuffered sae and the done gate). In the sign-off run of commit
-08dc598, model_agreement reads 0.22, 0.05, 0.36, 0.30 and 0.48% at tt, ss_cold, ff_hot, sf_cold
-and fs_hot, and the table above was not rerun.
+cells in place of four, the unbuffered sae, the done gate and ten delay cells on wl_en). In the
+sign-off run of commit c8b6e99, model_agreement reads 0.25, 0.003, 0.46, 0.18 and 0.54% at tt,
+ss_cold, ff_hot, sf_cold and fs_hot, and the table above was not rerun.
 
 The terms of the access at code 011 from the same runs, in ns unless marked (the latch at the
 chain's split, with the chain run's own latch time in parentheses):
@@ -432,8 +432,8 @@ them up for as long as a period after rst_n falls.
 Read window
 ~~~~~~~~~~~
 
-The read window is 0.125 ns at ff_hot (0.129 ns at -20 C) and 0.503 ns at ss_cold (write_skew,
-sign-off run of commit 08dc598; 0.117 and 0.449 ns on the tree of the run above), and a, col_sel,
+The read window is 0.182 ns at ff_hot (0.180 ns at -20 C) and 0.750 ns at ss_cold (0.650 ns at
+85 C), from late_address on the whole macro (sign-off run of commit c8b6e99), and a, col_sel,
 pre_n, rd and sae must each reach their pins within it of wl_en. The flow reads one SDC for both
 Liberty corners into a single mode, and set_data_check has no corner option. A mode for each
 corner, each with its own SDC, would need the flow to define its scenes by mode, which its scripts
@@ -441,15 +441,17 @@ do not. The SDC therefore sets the data checks at the slow corner's window, wher
 repair and count in setup slack. flow/figures.tcl takes each corner's spread from the same checks,
 the window less their slack (clock uncertainty and common-path credit included), holds it to that
 corner's own window, and fails the run when either corner spreads wider. Both windows are set once,
-in flow/config.mk, now at 0.124 and 0.469 ns: the fast one rounded down from the sign-off run of
-commit 08dc598, and the slow one from the tree of commit 166be28, tighter than the 0.503 ns
-measured now. In the run above the read lines spread 0.308 ns at the slow corner and 0.102 ns at
-the fast corner, and the sign-off run of commit 08dc598 gives the same spreads. Holding each corner
-to its own window costs no access. Growing the wl_en delay until the fast corner's window covered
-the slow corner's spread of 0.308 ns would need about 0.18 ns more window at ff, 1.95 V and -20 C.
-Two delay cells take 0.058 ns there and 0.196 ns at ss_cold, -20 C and 1.4 V (en_d4 to en_d6,
-scratch slice_read runs on commit 13396bf), so it would take about seven more cells and add about
-0.7 ns to every access at ss_cold, which would put code_access at code 111 (5.47 ns) over its 6 ns.
+in flow/config.mk, now at 0.180 and 0.469 ns: the fast one rounded down from late_address at
+ff_hot, and the slow one an earlier window at ss_cold, tighter than the 0.650 ns measured now, so
+the SDC and the routed sequencer are those of the earlier runs. In the sign-off run of commit
+c8b6e99 the read lines spread 0.308 ns at the slow corner and 0.102 ns at the fast corner, which
+leaves 0.161 and 0.078 ns of those windows. Holding each corner to its own window costs no access.
+Growing the wl_en delay until the fast corner's window covered the slow corner's spread of
+0.308 ns would need about 0.13 ns more window at ff, 1.95 V and -20 C. Four delay cells give
+0.079 ns there and 0.35 ns at ss_cold, -20 C and 1.4 V (en_row's lead behind six cells and behind
+ten, 0.259 against 0.338 ns and 0.778 against 1.128 ns, late_address on commits bbbf9f0 and
+c8b6e99), so it would take about seven more cells and 0.6 ns more access at ss_cold, which would
+put code_access at code 111 (5.78 ns) over its 6 ns.
 
 The flow's power report gives 35.4 pJ an access at the fast corner at 200 MHz, with the activity
 set in flow/figures.tcl and no simulated activity behind it, so that figure is an estimate.

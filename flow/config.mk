@@ -32,9 +32,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* \
 # READ WINDOW
 # wl_en at the macro pin to the decoder's gated enable, less the longest line path that the
 # replica races, from late_address on the whole macro: at ff_hot the shorter of -20 and 85 C at
-# 1.95 V, 0.180 ns, rounded down. The SDC holds the slow corner's, and flow/figures.tcl both. At
-# ss_cold late_address measures 0.65 ns at 85 C and 0.75 ns at -20 C; the lines are still held to
-# 0.469 ns, an earlier and tighter window, so the SDC and the routed sequencer stay as they were.
+# 1.95 V, 0.180 ns in the sign-off run of commit c8b6e99. The SDC holds the slow corner's, and
+# flow/figures.tcl both. At ss_cold that run measured 0.650 ns at 85 C and 0.750 ns at -20 C; the
+# lines are still held to 0.469 ns, an earlier and tighter window, so the SDC and the routed
+# sequencer stay as they were.
 export READ_WINDOW_FAST_NS = 0.180
 export READ_WINDOW_SLOW_NS = 0.469
 

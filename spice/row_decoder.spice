@@ -11,8 +11,8 @@ xain4 a4 a4_n vdd_predecode vss inverter
 * wl_en reaches the row gates ten delay cells and a buffer behind the pin, so the header is off
 * and the legs are closed before any wordline rises, and a, col_sel, pre_n, rd and sae have that
 * long to settle. The longest line path that the replica races is a3 or a4 to its pb line, which
-* must be up when en_row raises the pg line. The six cells before it left that path no room, and
-* a3 and a4 late by the window of a1 and rd read wrong at ff and at ss_cold (Design failures).
+* must be up when en_row raises the pg line; ten cells leave it a window of 0.180 ns at ff, 1.95 V
+* and -20 C (late_address, sign-off run of commit c8b6e99).
 xend1 wl_en en_d1 vdd_enable vss delay_cell
 xend2 en_d1 en_d2 vdd_enable vss delay_cell
 xend3 en_d2 en_d3 vdd_enable vss delay_cell

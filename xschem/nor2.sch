@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {PA 6.0 in series with PB: the rise of a pb line after a3 or a4 is the longest path that the read window covers; twice the 3.0 before, with no load on trip} 160 50 0 0 0.2 0.2 {}
+T {PA 6.0 in series with PB: the rise of a pb line after a3 or a4 is the longest path that the read window covers, and PA's gate is pb_n, not trip} 160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MPB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l5 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l6 sig_type=std_logic lab=stack}

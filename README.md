@@ -80,7 +80,7 @@ and valid rises with it.
 | rst_n | in | asynchronous reset, active low |
 | cs, we | in | request and write enable, sampled at E0 |
 | addr[4:0], din[7:0] | in | word address and write data, sampled at E0 |
-| q[7:0] | in | sense amplifier outputs |
+| q[7:0] | in | sense amplifier outputs: in a read, valid from the latch's firing to E3; in a write they follow the data written |
 | pre_n, wl_en, rd, sae, wr_en, col_sel[1:0], a[4:1], d[7:0] | out | the macro's control lines |
 | dout[7:0] | out | read data, captured at E3 |
 | ready | out | cs is taken at the next rising edge |
@@ -104,28 +104,29 @@ write_skew writes word 1 beside word 0 with col_sel0, the address and the data 2
 already holds the new data from the write before, and reads word 0 back.
 
 A read cannot wait an edge within its access time, so a, col_sel, pre_n, rd and sae must settle
-before the delayed wl_en reaches the row gates. The read window is the time from wl_en at the
-macro pin to the decoder's gated enable en_row, less the longer of two line paths, from a1 at the
-pin to its predecode line and from rd at the pin to the header's gate, all at 50% of VDD. At
-ff_hot and 1.95 V it is 0.125 ns at 85 C and 0.129 ns at -20 C, and 0.503 ns at ss_cold
-(write_skew on the extracted slice, sign-off run of commit 08dc598). The flow holds
-those five lines within the window of wl_en at each Liberty corner, 0.124 ns at the fast one and
-0.469 ns at the slow one, an earlier run's window at ss_cold and tighter than the 0.503 ns measured
-now. At the window's edge a late rd costs the most: the split falls to 0.96 of the on-time read at
-ff_hot, and to 0.89 at ss_cold (-20 C) and 0.92 at fs_hot (85 C) in the same run, where no row
-judges it and the routed lines arrive within 0.31 ns of wl_en. The flow judges each Liberty
-corner against the window that write_skew measures at its own corner, rather than growing the
-wl_en delay until the fast corner's window covers the slow corner's spread of 0.31 ns, which
-would take about seven more delay cells and 0.7 ns of access at ss_cold (doc/model.rst, Read
-window). The decoder delays wl_en by six delay cells and a buffer, two more than before the
-energy sizing, because the fast corner's own window had fallen to 0.05 ns against a spread of
-0.10 ns there. Those two cells cost 0.20 ns of access at ss_cold, -20 C and 1.4 V (en_d4 to en_d6
-in a scratch slice_read on commit 13396bf), where read access is 5.15 ns.
+before the delayed wl_en reaches the row gates. The decoder delays wl_en by ten delay cells and a
+buffer. The read window is the time from wl_en at the macro pin to the decoder's gated enable
+en_row, less the longest line path that the replica races, all at 50% of VDD: a1 to its predecode
+line, rd to the header's gate, and a3 to its pb line less the pg line's rise after en_row. The pb
+lines follow a3 and a4, not en_row, so each must be up when en_row opens the row, and that path is
+the longest at every corner run. late_address measures the window on the whole macro at 0.180 ns at
+ff_hot, 1.95 V and -20 C, 0.182 ns at 85 C, and 0.750 and 0.650 ns at ss_cold, -20 and 85 C
+(sign-off run of commit c8b6e99). It then reads words 30, 0, 30, 2 and 0 with a3 and a4 late by that
+window, which moves them up after a write and after a read and down after a read, and reads no bit
+wrong; the selected wordline keeps 0.984 or more of its on-time peak. The flow holds the five lines
+within 0.180 ns of wl_en at the fast Liberty corner and 0.469 ns at the slow one, an earlier window
+and tighter than the slow corner's measure, and the routed lines spread over 0.102 and 0.308 ns
+there. The flow judges each Liberty corner against its own window rather than growing the wl_en
+delay until the fast corner's window covers the slow corner's spread, which would put code_access
+over its 6 ns at ss_cold (doc/model.rst, Read window).
 
-write_skew measures the window (read_window_ns) on an on-time read of word 0 after opposite data
-in another row, and then repeats the pair with each of those lines late by the window. The
-sequencer bench in Icarus takes the window from the same edges through bridges at 50% of VDD,
-which see each edge up to one time step late, so the delay it applies differs from
+write_skew measures a window of its own on an on-time read of word 0 after opposite data in
+another row, from a1 and rd alone, because that read moves only a1 of the address, so it is the
+read window or longer (0.212 to 0.231 ns at ff_hot). It then repeats the pair with each of a,
+col_sel, pre_n, rd and sae late by that window. The smallest late split is 0.95 of the on-time
+read at ff_hot and -20 C, and 0.90 at ss_cold and 0.92 at fs_hot in the same run, where no row
+judges it. The sequencer bench in Icarus takes the window from the same edges through bridges at
+50% of VDD, which see each edge up to one time step late, so the delay it applies differs from
 read_window_ns by a few ps.
 
 benches/seq_bench.sv checks sram_seq around the untimed model against the edge table at every edge,
@@ -151,39 +152,37 @@ Results
 -------
 
 Every figure below comes from one run, `signoff run signoff/sram.toml` made by .ci/run on a clean
-clone of commit 08dc598 on 2026-12-25, with signoff/slice.toml SIGNOFF PASS. Its verdict was
-SIGNOFF FAIL for one reason besides the pending underdrive_level_011: read_energy, met in that run,
-was still listed in signoff/pending, and signoff fails a pending row that nothing fails under. The
-row is off the list since. Each
-is the worst over the corners and mismatch samples that its row names. The column slice is drawn
-(doc/layout.rst): figures marked extracted come from benches that simulate its extracted netlist
-with the schematic control, decoder, replica column and the other columns as loads, and the rest
-from schematics with estimated wire loads. Rows marked own are the project's additions to the
-specification's rows. The last column gives each row's figure at commit 51815ad, before the
-read was timed by the replica column and clk4 slowed to 200 MHz, as its README gives them (from
-the sign-off run of commit d5ddd0f); its worst corner can differ from the one given here.
+clone of commit c8b6e99 on 2026-12-26, with signoff/slice.toml SIGNOFF PASS. Its verdict was SIGNOFF
+OPEN, on the pending underdrive_level_011 alone. Each is the worst over the corners and mismatch
+samples that its row names. The column slice is drawn (doc/layout.rst): figures marked extracted
+come from benches that simulate its extracted netlist with the schematic control, decoder, replica
+column and the other columns as loads, and the rest from schematics with estimated wire loads. Rows
+marked own are the project's additions to the specification's rows. The last column gives each row's
+figure at commit 51815ad, before the read was timed by the replica column and clk4 slowed to 200
+MHz, as its README gives them (from the sign-off run of commit d5ddd0f); its worst corner can differ
+from the one given here.
 
 | Row | Figure | Limit | Where | Status | Commit 51815ad |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt, 1.8 V | met, schematic | 0 bit errors |
 | pattern_corners | 0 bit errors | 0 | five corners at 1.4 V | met, schematic | 0 bit errors |
 | pattern_low_supply (stretch) | 0 bit errors | 0 | sf_cold and fs_hot at 1.3 V | met, schematic | 0 bit errors |
-| read_access | 5.15 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted | 4.68 ns |
+| read_access | 5.47 ns | at most 6 ns | ss_cold, -20 C, 1.4 V | met, extracted | 4.68 ns |
 | bitline_split | 264 mV | at least 0 | fs_hot, 85 C, 1.4 V | met, extracted | 504 mV |
 | sa_offset_sigma (stretch) | 10.2 mV | at most 25 mV | ss_cold, 30 samples, inputs at each corner's common mode | met, schematic | 124.2 mV |
-| split over offset sigma (goal) | 26.0 | at least 6 | worst split over worst sigma | met | 4.06 |
+| split over offset sigma (goal) | 25.9 | at least 6 | worst split over worst sigma | met | 4.06 |
 | read_snm | 358 mV | at least 90 mV | sf_cold, 85 C, worst of 30 | met, schematic | 333 mV |
 | snm_gain | 50.2 mV | at least 30 mV | sf_cold, -20 C, mean of 30 | met, schematic | 36.3 mV |
 | write_margin | 285 mV | at least 120 mV | fs_hot, -20 C, worst of 30 | met, schematic | 305 mV |
-| read_energy | 2.96 pJ | at most 3 pJ | tt, 1.8 V, 27 C | met, schematic | 4.15 pJ |
+| read_energy | 2.99 pJ | at most 3 pJ | tt, 1.8 V, 27 C, 32 reads of consecutive words | met, schematic | 4.15 pJ |
 | standby_leakage (stretch) | 86.6 nA | at most 500 nA | ff_hot, 1.95 V, 85 C | met, schematic | 81.5 nA |
 | half_select (own) | 285 mV | above 0 | sf_cold, 85 C, worst of 30 | met, schematic | 273 mV |
 | half_select_tail (own goal) | 250 mV | above 0 | mean less 4.5 sigma | met, schematic | 242 mV |
 | unique_errors (own) | 0 bit errors | 0 | tt | met, schematic | 0 bit errors |
-| code_split (own) | 260 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted | 281 mV |
-| code_access (own) | 5.47 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted | 4.69 ns |
+| code_split (own) | 256 mV | at least 72 mV | code 111, fs_hot, 1.4 V | met, extracted | 281 mV |
+| code_access (own) | 5.78 ns | at most 6 ns | code 111, ss_cold, 1.4 V | met, extracted | 4.69 ns |
 | split_hot_cold (own) | 264 mV | at least 240 mV | fs_hot, 85 C, 1.4 V | met, extracted | 504 mV |
-| weak_pass_split (own) | 272 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic | 335 mV |
+| weak_pass_split (own) | 267 mV | at least 72 mV | ss_cold, pass gate 3 sigma weak | met, schematic | 335 mV |
 | reset_overlap (own) | 0.0016 VDD | at most 0.1 VDD | ff_hot | met, extracted | 0.0093 VDD |
 | underdrive_level_011 (own) | 0.787 to 0.831 VDD | 0.79 to 0.82 VDD | ff_hot low, sf_cold high | missed, out of reach | 0.783 to 0.823 VDD |
 | underdrive_monotonic (own) | 1 | 1 | five corners | met, schematic | 1 |
@@ -191,10 +190,11 @@ the sign-off run of commit d5ddd0f); its worst corner can differ from the one gi
 | wordline_rise_111 (own) | 0.228 ns | at most 0.4 ns | code 111, sf_cold | met, schematic | 0.322 ns |
 | write_skew (own) | 0 bit errors | 0 | five corners | met, extracted | 0 bit errors |
 | late_read_errors (own) | 0 bit errors | 0 | ff_hot, 1.95 V, -20 and 85 C | met, extracted | 0 bit errors |
-| late_read_split and late_read_split_high (own) | 0.964 to 1.004 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted | 0.996 to 1.006 of on time |
+| late_read_split and late_read_split_high (own) | 0.951 to 1.005 of on time | 0.9 to 1.1 | ff_hot, 1.95 V | met, extracted | 0.996 to 1.006 of on time |
+| late_address_errors (own) | 0 bit errors | 0 | ss_cold and ff_hot, -20 and 85 C | met, schematic | no row |
 | write_margin_fast_cold (own) | 755 mV | at least 120 mV | ff, -20 C, 1.95 V, worst of 30 | met, schematic | 772 mV |
 | slice_split (slice.toml, own) | 255 mV | at least 72 mV | ss_cold, the drawn slice alone | met, extracted | 252 mV |
-| model_agreement | 0.48% | at most 15% | fs_hot (0.05 to 0.36% elsewhere) | met, model against extracted | 9.3% |
+| model_agreement | 0.54% | at most 15% | fs_hot (0.003 to 0.46% elsewhere) | met, model against extracted | 9.3% |
 | sequencer_bench | 0 failures | 0 | untimed model, Icarus | met | 0 failures |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | met | 0 unknown outputs |
 | flow_setup_slack | +0.060 ns | at least 0 | slow Liberty corner, 5% derate | met | -2.14 ns |
@@ -203,63 +203,68 @@ the sign-off run of commit d5ddd0f); its worst corner can differ from the one gi
 | launch_delay (own) | 1.642 ns | at most 1.7 ns | slowest clock to output, slow Liberty corner, 5% derate | met | no row |
 
 Read energy by block, from each block's own supply and each part of the decoder from its own, at
-tt, 1.8 V and 27 C (read_energy, same run), against the plan's targets:
+tt, 1.8 V and 27 C (read_energy, same run), against the plan's targets. Each figure is the mean of
+32 reads of consecutive words, 0 to 31, each counted from its E0 to the next read's E0. In that
+sequence every second read keeps the row of the read before it, and a read that changes more
+address lines takes more, so random or worst-case addresses cost more a read than this figure.
 
 | Block | Energy a read | Target |
 |---|---|---|
 | Control buffers | 0.57 pJ | 0.55 pJ |
-| Decoder, underdrive and replica timing | 1.24 pJ | 1.0 pJ |
-| of which predecode | 0.18 pJ | |
-| of which gated predecode and row enable | 0.34 pJ | |
+| Decoder, underdrive and replica timing | 1.26 pJ | 1.0 pJ |
+| of which predecode | 0.19 pJ | |
+| of which gated predecode and row enable | 0.37 pJ | |
 | of which row gates | 0.10 pJ | |
-| of which replica timing (rwl's path, detector, done) | 0.29 pJ | |
+| of which replica timing (rwl's path, detector, done) | 0.28 pJ | |
 | of which underdrive (wordlines through vwl, legs) | 0.32 pJ | |
-| Array and replica column | 0.66 pJ | 0.5 pJ |
+| Array and replica column | 0.67 pJ | 0.5 pJ |
 | Bit slices | 0.49 pJ | 0.5 pJ |
-| Total at code 011 | 2.96 pJ | 2.55 pJ (limit 3 pJ) |
+| Total at code 011 | 2.99 pJ | 2.55 pJ (limit 3 pJ) |
 | Total at code 000 | 3.00 pJ | |
 
 The read met its limit only after nine attempts, which Design failures (Read energy over the
 limit) records. The last three took the write legs' selects out of every read, dropped the buffers
 on wl_en, rd and sae, gave done a gate with less load on rbl, and narrowed the data lines' precharge
-pair. The control buffers are now near their share; the decoder and the array stay above theirs.
+pair. The read meets its limit by 0.007 pJ. The control buffers are near their share; the decoder
+and the array stay above theirs.
 
 Notes on the same run:
 
-- The whole `.ci/run` took 29.0 minutes of wall time on 8 cores, with nothing else running, the
-  spec check 1610 s and the three planted faults of sram.toml 120 s of it. A later run on commit
-  cdceb1f, with the same figures, took 33.8 minutes, over the aim of 30 (signoff/pending). Summed over its runs
-  (each on one core; ngspice's elapsed time where its log prints one, the log's file times
-  otherwise): pattern 5708 s (8 runs), read_snm 1679 s (300), write_margin 912 s (180),
-  model_fit about 757 s (5, wall time of each command), code_sweep 706 s (40), read_energy 495 s
-  (1), write_skew 492 s (7), slice_read 395 s (15), sa_offset 292 s (150), underdrive 200 s (5),
-  the flow 100 s on up to four cores, weak_pass 38 s (2) and standby 27 s (1).
-  signoff/slice.toml took a few seconds. The pattern runs, of 667 to 769 s each, hold all eight
-  cores for the first 13 minutes, and read_energy, which starts about 19 minutes in, sets the end
-  of the spec check.
+- The whole `.ci/run` took 43.6 minutes of wall time on 8 cores, with nothing else running, the
+  spec check 2434 s and the three planted faults of sram.toml 163 s of it. Runs of the design
+  before late_address took 29.0 to 33.8 minutes (commits 08dc598 and cdceb1f); the aim of 30 is
+  missed (signoff/pending). Summed over its runs (each on one core; ngspice's elapsed time where
+  its log prints one, the log's file times otherwise): pattern 8492 s (8 runs), read_snm 1890 s
+  (300), code_sweep 1439 s (40), write_skew 1132 s (7), model_fit about 1079 s (5, wall time of
+  each command), write_margin 1054 s (180), read_energy 882 s (1), late_address 826 s (4),
+  slice_read 755 s (15), sa_offset 322 s (150), underdrive 247 s (5), the flow 115 s on up to four
+  cores, weak_pass 69 s (2) and standby 36 s (1). signoff/slice.toml took a few seconds. The same
+  benches took 10 to 130% more CPU than in the run of commit 08dc598 (pattern 8492 against 5708 s,
+  slice_read 755 against 395 s), though only the decoder changed; the cause was not traced.
 - The read is timed by the replica column. At tt and 1.8 V the wordline is up 0.22 ns, the bitline
-  falls 0.72 V before the row closes, and the latch inputs split by 474 mV; at ss_cold, -20 C and
-  1.4 V the wordline is up 0.55 ns and the split is 320 mV. The latch tails fire 0.19 ns after
-  done at tt and 0.46 ns at ss_cold (t_sae_ns), on a row that has already closed, so that delay
+  falls 0.72 V before the row closes, and the latch inputs split by 473 mV; at ss_cold, -20 C and
+  1.4 V the wordline is up 0.55 ns and the split is 318 mV. The latch tails fire 0.19 ns after
+  done at tt and 0.45 ns at ss_cold (t_sae_ns), on a row that has already closed, so that delay
   adds no split (slice_read).
 - sa_offset centres its inputs at each corner's common mode at the latch tails, 168, 108, 194, 91
   and 75 mV below VDD at tt, ss_cold, ff_hot, sf_cold and fs_hot, and reads 10.0, 10.2, 9.5, 10.0
   and 10.1 mV of sigma there.
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 86.6 nA and the row decoder 14.6 uA. No
   row bounds the decoder's leakage.
-- The read window is 0.125 ns at ff_hot, 1.95 V and 85 C, 0.129 ns at -20 C, and 0.503 ns at
-  ss_cold (write_skew). The routed sequencer's read lines spread over 0.102 ns at the fast Liberty
-  corner and 0.308 ns at the slow one (flow).
-- model_agreement is 0.22, 0.05, 0.36, 0.30 and 0.48% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+- The read window is 0.182 ns at ff_hot, 1.95 V and 85 C, 0.180 ns at -20 C, and 0.750 ns at
+  ss_cold, -20 C (late_address). The routed sequencer's read lines spread over 0.102 ns at the fast
+  Liberty corner and 0.308 ns at the slow one, which leaves 0.078 and 0.161 ns of the windows that
+  the flow holds (flow).
+- model_agreement is 0.25, 0.003, 0.46, 0.18 and 0.54% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - The flow's power report gives 35.4 pJ an access for the sequencer at the fast corner, against
-  the macro's 2.96 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
+  the macro's 2.99 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.
 - The open items, each with its reason, are listed in signoff/pending, and `make test` prints them.
 
 Planted faults
 --------------
 
 Each fault is a patch in tests/faults/ that the sign-off run applies to a copy of the tree. In the
-run of commit 08dc598 every one failed its row, and the same rows pass without it.
+run of commit c8b6e99 every one failed its row, and the same rows pass without it.
 
 | Fault | Slip | Caught by |
 |---|---|---|

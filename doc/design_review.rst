@@ -185,9 +185,9 @@ read with a3 and a4 late.
        done at tt and 0.45 ns at ss_cold, the common mode sits 75 to 194 mV below VDD, the offset
        sigma is 9.5 to 10.2 mV, and the smallest split over the largest sigma is 25.9.
    * - R18
-     - a3 and a4 late by the stated window lost reads; the window omitted their pb lines.
+     - a3 and a4 late by the stated window lost reads: the window omitted their pb lines.
      - serious
-     - Ten delay cells on wl_en, not six; the window counts a3 to its pb line.
+     - Ten delay cells on wl_en; the window counts a3 to its pb line.
      - late_address, ss_cold and ff_hot, -20 and 85 C.
    * - S1
      - A worst-of-30 full-swing SNM just above zero still leaves 4 to 5 cells of each macro below

@@ -253,14 +253,14 @@ Read window left out a3 and a4
 The read window counted two line paths, a1 to its predecode line and rd to the header's gate, and
 the datasheet and the flow held a, col_sel, pre_n, rd and sae to it. The pb lines follow a3 and a4
 and are not gated by en_row, so each must be up when en_row raises the pg line and the replica row
-opens. Through the address inverter, a nand2 and nor2's series pull-up into its line and four row
-gates, a3 to pb0 took 0.311 ns at ff, 1.95 V and -20 C and 0.778 ns at ss_cold, against 0.115 and
-0.292 ns from a1 to pa0, and a pb line still rising as the replica ran left the selected row a
-short pulse or none. write_skew's late read moved only a1, so no bench had a pb line late.
-late_address reads words 30, 0, 30, 2 and 0 with a3 and a4 late by the window. On commit bbbf9f0
-(signoff sim) it read 24 bits wrong at ff, 1.95 V and -20 C (window 0.144 ns), 8 at 85 C
-(0.159 ns) and 8 at ss_cold and -20 C (0.486 ns), and wl0 peaked at 0.01 VDD in the late read of
-word 0.
+opens. A pb line still rising as the replica ran left the selected row a short pulse or none.
+write_skew's late read moved only a1, so no bench had a pb line late. late_address reads words 30,
+0, 30, 2 and 0 with a3 and a4 late by the window. On commit bbbf9f0 (signoff sim) it read 24 bits
+wrong at ff, 1.95 V and -20 C (window 0.144 ns), 8 at 85 C (0.159 ns) and 8 at ss_cold and -20 C
+(0.486 ns), and wl0 peaked at 0.01 VDD in the late read of word 0. Through the address inverter, a
+nand2 and nor2's series pull-up into its line and four row gates, a3 to pb0 took 0.311 ns at ff,
+1.95 V and -20 C and 0.778 ns at ss_cold in the same runs, against 0.115 and 0.292 ns from a1 to
+pa0.
 
 Tried and left out, each in signoff sim on a scratch tree:
 

@@ -251,10 +251,8 @@ Notes on the same run:
   and 10.1 mV of sigma there.
 - In standby at ff_hot, 1.95 V and 85 C the array leaks 86.6 nA and the row decoder 14.6 uA. No
   row bounds the decoder's leakage.
-- The read window is 0.182 ns at ff_hot, 1.95 V and 85 C, 0.180 ns at -20 C, and 0.750 ns at
-  ss_cold, -20 C (late_address). The routed sequencer's read lines spread over 0.102 ns at the fast
-  Liberty corner and 0.308 ns at the slow one, which leaves 0.078 and 0.161 ns of the windows that
-  the flow holds (flow).
+- The routed sequencer's read lines leave 0.078 ns of the window that the flow holds at the fast
+  Liberty corner and 0.161 ns at the slow one (read_window_slack_fast_ns and _slow_ns).
 - model_agreement is 0.25, 0.003, 0.46, 0.18 and 0.54% at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 - The flow's power report gives 35.4 pJ an access for the sequencer at the fast corner, against
   the macro's 2.99 pJ read at tt. The activity behind it is set in flow/figures.tcl, not simulated.

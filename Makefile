@@ -32,25 +32,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # COSIMULATION
 cosim: $(COSIM)
 
-$(BUILD)/cosim/pattern.vvp: $(RTL) benches/sram_bench.sv
+# Each bench mode is sram_bench.sv built with its define, the name in capitals; pattern has none.
+$(BUILD)/cosim/%.vvp: $(RTL) benches/sram_bench.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
-
-$(BUILD)/cosim/unique.vvp: $(RTL) benches/sram_bench.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -DUNIQUE -o $@ $^
-
-$(BUILD)/cosim/slice.vvp: $(RTL) benches/sram_bench.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -DSLICE -o $@ $^
-
-$(BUILD)/cosim/skew.vvp: $(RTL) benches/sram_bench.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -DSKEW -o $@ $^
-
-$(BUILD)/cosim/rows.vvp: $(RTL) benches/sram_bench.sv
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -DROWS -o $@ $^
+	$(IVERILOG) -g2012 $(if $(filter pattern,$*),,-D$(shell echo $* | tr a-z A-Z)) -o $@ $^
 
 # LAYOUT
 # Magic writes every cell of the slice into build/layout, where the sign-off configurations read them.

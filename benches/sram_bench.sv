@@ -99,6 +99,15 @@ module sram_bench (
     always @(posedge sense[11]) if (timing_read) pa0_rise = $realtime;
     always @(posedge sense[12]) if (timing_read) rd_rise = $realtime;
     always @(posedge sense[13]) if (timing_read) hdr_off_rise = $realtime;
+
+    // The longest of the line paths that both benches time, a1 to pa0 and rd to the header's gate,
+    // and the one that the caller gives; a bench with no more paths gives a1's again.
+    function automatic real longest_path(input real other);
+        real longest = other;
+        if (pa0_rise - a1_fall > longest) longest = pa0_rise - a1_fall;
+        if (hdr_off_rise - rd_rise > longest) longest = hdr_off_rise - rd_rise;
+        return longest;
+    endfunction
 `else
     assign pins = {pre_n, wl_en, rd, sae, wr_en, col_sel, a, d};
 `endif
@@ -240,9 +249,7 @@ module sram_bench (
         // to its predecode line and rd to the header's gate, so a line late by it still acts
         // before en_row rises. An enable that never rose gives no window, and the late reads then
         // count as wrong.
-        line_path = pa0_rise - a1_fall;
-        if (hdr_off_rise - rd_rise > line_path)
-            line_path = hdr_off_rise - rd_rise;
+        line_path = longest_path(pa0_rise - a1_fall);
         window = (en_row_rise - wl_en_rise) - line_path;
         if (window <= 0.0) begin
             window = 0.0;
@@ -311,11 +318,7 @@ module sram_bench (
         // a1 to its predecode line ahead of the gated stage, a3 to its pb line, which must be up
         // when en_row has raised the pg line, and rd to the header's gate. An enable that never
         // rose gives no window, and the late reads then count as wrong.
-        line_path = pa0_rise - a1_fall;
-        if ((pb0_rise - a3_fall) - (pg0_rise - en_row_rise) > line_path)
-            line_path = (pb0_rise - a3_fall) - (pg0_rise - en_row_rise);
-        if (hdr_off_rise - rd_rise > line_path)
-            line_path = hdr_off_rise - rd_rise;
+        line_path = longest_path((pb0_rise - a3_fall) - (pg0_rise - en_row_rise));
         window = (en_row_rise - wl_en_rise) - line_path;
         if (window <= 0.0) begin
             window = 0.0;
